@@ -1,0 +1,331 @@
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from biquad import MeasureError
+
+FIT_LOW = 50e3
+FIT_HIGH = 3e6
+FIT_RESIDUAL = 0.05
+HALF_POWER_DB = 10 * np.log10(2)
+
+# printed scales carry nine digits, so an end point may miss a round limit by a hair
+SPAN_TOLERANCE = 1e-6
+
+NUMBER_TEXT = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+@dataclass
+class LowpassFit:
+    f0: float
+    q: float
+    gain: float
+    pole: float
+    residual: float
+
+
+@dataclass
+class Bandpass:
+    f0: float
+    q: float
+    gain_db: float
+    lower: float
+    upper: float
+
+
+def check_span(scale, low, high):
+    if scale[0] > low * (1 + SPAN_TOLERANCE) or scale[-1] < high * (1 - SPAN_TOLERANCE):
+        needed = f"{low:g} Hz" if low == high else f"{low:g} to {high:g} Hz"
+        raise MeasureError(f"sweep covers {scale[0]:g} to {scale[-1]:g} Hz, needs {needed}")
+
+
+def db(h):
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise MeasureError("response is exactly zero")
+    return 20 * np.log10(magnitude)
+
+
+def at(frequency, values, target):
+    check_span(frequency, target, target)
+    return float(np.interp(np.log(target), np.log(frequency), values))
+
+
+def gain_at(frequency, h, target):
+    return at(frequency, db(h), target)
+
+
+def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
+    """Fit K w0^2 / ((s^2 + s w0/Q + w0^2)(1 + s/wp)) to h between low and high.
+
+    A negative wp is a phase lead in the band (parasitic capacitance across a resistor gives one),
+    and is kept: only the pole pair has to lie in the left half plane.
+    """
+    check_span(frequency, low, high)
+    inside = (frequency >= low * (1 - SPAN_TOLERANCE)) & (frequency <= high * (1 + SPAN_TOLERANCE))
+    if np.count_nonzero(inside) < 12:
+        raise MeasureError(f"{np.count_nonzero(inside)} points between {low:g} and {high:g} Hz")
+    target = h[inside]
+    if np.any(target == 0):
+        raise MeasureError("response is exactly zero")
+
+    # denominator 1 + c1 s + c2 s^2 (+ c3 s^3), with s scaled to the band centre
+    scale = np.sqrt(low * high)
+    s = 1j * frequency[inside] / scale
+    powers = np.stack([s, s**2, s**3], axis=1)
+
+    # sanathanan-koerner iterations on the relative error
+    weight = 1 / np.abs(target)
+    coefficients = np.zeros(powers.shape[1])
+    for _ in range(50):
+        rows = np.column_stack([np.ones_like(s), -target[:, None] * powers]) * weight[:, None]
+        right = target * weight
+        solution = np.linalg.lstsq(
+            np.vstack([rows.real, rows.imag]), np.concatenate([right.real, right.imag]), rcond=None
+        )[0]
+        previous = coefficients
+        gain, coefficients = solution[0], solution[1:]
+        denominator = 1 + powers @ coefficients
+        weight = 1 / np.abs(denominator * target)
+        if np.allclose(coefficients, previous, rtol=1e-10, atol=1e-12):
+            break
+
+    residual = float(np.sqrt(np.mean(np.abs(gain / denominator / target - 1) ** 2)))
+    if residual > FIT_RESIDUAL:
+        raise MeasureError(f"fit leaves {100 * residual:.1f}% rms residual")
+
+    # pole pair and extra pole
+    roots = np.roots([*coefficients[::-1], 1.0])
+    if len(roots) < 2:
+        raise MeasureError("fit has no pole pair")
+    complex_roots = np.abs(roots.imag) > 1e-9 * np.abs(roots)
+    if np.count_nonzero(complex_roots) == 2:
+        pair, others = roots[complex_roots], roots[~complex_roots].real
+    else:
+        order = np.argsort(np.abs(roots))
+        pair, others = roots[order[:2]], roots[order[2:]].real
+
+    a0 = float(np.prod(pair).real)
+    a1 = float(-np.sum(pair).real)
+    if a0 <= 0:
+        raise MeasureError("a fitted pole lies in the right half plane")
+    if a1 <= 0:
+        raise MeasureError("fitted pole pair lies in the right half plane")
+    pole = float(-others[0] * scale) if others.size else np.inf
+
+    f0 = float(scale * np.sqrt(a0))
+    if not low <= f0 <= high:
+        raise MeasureError(f"fitted f0 {f0:g} Hz lies outside {low:g} to {high:g} Hz")
+    return LowpassFit(f0=f0, q=float(np.sqrt(a0) / a1), gain=float(gain), pole=pole, residual=residual)
+
+
+def vertex(frequency, values, index):
+    if index == 0 or index == len(values) - 1:
+        return float(frequency[index]), float(values[index])
+    x = np.log(frequency[index - 1 : index + 2])
+    x = x - x[1]
+    a, b, c = np.polyfit(x, values[index - 1 : index + 2], 2)
+    if a >= 0:
+        return float(frequency[index]), float(values[index])
+    offset = np.clip(-b / (2 * a), x[0], x[2])
+    return float(frequency[index] * np.exp(offset)), float(np.polyval([a, b, c], offset))
+
+
+def peak(frequency, gain):
+    return vertex(frequency, gain, int(np.argmax(gain)))
+
+
+def crossing(frequency, values, level, start, step):
+    # first fall through level, walking from start, interpolated in log f
+    index = start
+    while 0 <= index + step < len(values):
+        upper, lower = values[index], values[index + step]
+        if upper >= level > lower:
+            x = np.log(frequency[[index, index + step]])
+            return float(np.exp(x[0] + (upper - level) / (upper - lower) * (x[1] - x[0])))
+        index += step
+    return None
+
+
+def bandpass(frequency, h):
+    gain = db(h)
+    index = int(np.argmax(gain))
+    if index == 0 or index == len(gain) - 1:
+        raise MeasureError("peak lies at the end of the sweep")
+    f0, peak_db = vertex(frequency, gain, index)
+
+    level = peak_db - HALF_POWER_DB
+    lower = crossing(frequency, gain, level, index, -1)
+    upper = crossing(frequency, gain, level, index, 1)
+    if lower is None or upper is None:
+        raise MeasureError("a -3 dB edge lies outside the sweep")
+    return Bandpass(f0=f0, q=f0 / (upper - lower), gain_db=peak_db, lower=lower, upper=upper)
+
+
+def notch_depth(frequency, h, f0):
+    # the response is interpolated as a complex number, because its dB value is a cusp at the null
+    check_span(frequency, f0, f0)
+    x = np.log(frequency)
+    residue = complex(np.interp(np.log(f0), x, h.real), np.interp(np.log(f0), x, h.imag))
+    return gain_at(frequency, h, 1e3) - float(db(np.array([residue]))[0])
+
+
+def notch_null(frequency, h):
+    loss = -db(h)
+    index = int(np.argmax(loss))
+    if index == 0 or index == len(loss) - 1:
+        raise MeasureError("least gain lies at the end of the sweep")
+    return vertex(frequency, loss, index)[0]
+
+
+def harmonics(time, value, fundamental=100e3, periods=4, count=10, per_period=256):
+    """Amplitudes of harmonics 1 to count over the last periods of a uniform record."""
+    span = periods / fundamental
+    start = time[-1] - span
+    slack = SPAN_TOLERANCE * span
+    if time[0] > start + slack:
+        raise MeasureError(f"record is {1e6 * (time[-1] - time[0]):g} us, needs {1e6 * span:g} us")
+    first = int(np.searchsorted(time, start - slack))
+
+    steps = np.diff(time[max(first - 1, 0) :])
+    step = float(np.median(steps))
+    if np.max(np.abs(steps - step)) > 0.01 * step:
+        raise MeasureError("samples are not uniform")
+    if step * fundamental * per_period > 1 + SPAN_TOLERANCE:
+        raise MeasureError(f"{1 / (step * fundamental):.0f} samples a period, needs {per_period}")
+
+    # resample onto whole periods, which leaves a record whose step divides the span unchanged
+    points = int(round(span / step))
+    grid = start + span * np.arange(points) / points
+    spectrum = np.fft.rfft(np.interp(grid, time, value)) / points
+    return 2 * np.abs(spectrum[periods * np.arange(1, count + 1)])
+
+
+def thd(amplitudes):
+    fundamental = amplitudes[0]
+    distortion = np.sqrt(np.sum(amplitudes[1:] ** 2))
+    if fundamental == 0 or distortion == 0:
+        raise MeasureError("no fundamental or no harmonics")
+    return 20 * np.log10(distortion / fundamental)
+
+
+def within(value, centre, tolerance):
+    return abs(value - centre) <= tolerance
+
+
+def lowpass_holds(frequency, h, f0):
+    return within(gain_at(frequency, h, f0 / 100), 0, 1) and gain_at(frequency, h, 5 * f0) <= -24
+
+
+def bandpass_holds(frequency, h, f0):
+    peak_frequency, peak_db = peak(frequency, db(h))
+    return (
+        within(peak_db, 0, 1)
+        and within(peak_frequency / f0, 1, 0.1)
+        and gain_at(frequency, h, f0 / 100) <= -30
+        and gain_at(frequency, h, 5 * f0) <= -9
+    )
+
+
+def highpass_holds(frequency, h, f0):
+    return within(gain_at(frequency, h, 5 * f0), 0, 1) and gain_at(frequency, h, f0 / 100) <= -30
+
+
+def notch_holds(frequency, h, f0):
+    low = gain_at(frequency, h, f0 / 100)
+    return (
+        within(low, 0, 1)
+        and within(gain_at(frequency, h, 5 * f0), 0, 1.5)
+        and gain_at(frequency, h, f0) <= low - 20
+    )
+
+
+def allpass_holds(frequency, h, f0):
+    gain = db(h)
+    inside = (frequency > f0 / 100) & (frequency < 5 * f0)
+    ends = [at(frequency, gain, f0 / 100), at(frequency, gain, 5 * f0)]
+    flat = np.all(np.abs(np.concatenate([gain[inside], ends])) <= 1)
+
+    # a stable allpass lags by 180 degrees at f0, and a lead means poles in the right half plane
+    phase = np.degrees(np.unwrap(np.angle(h)))
+    lag = at(frequency, phase, f0 / 100) - at(frequency, phase, f0)
+    return bool(flat) and within(lag, 180, 20)
+
+
+MODES = {
+    "lp": lowpass_holds,
+    "bp": bandpass_holds,
+    "hp": highpass_holds,
+    "notch": notch_holds,
+    "ap": allpass_holds,
+}
+
+
+def phase_margin(frequency, loop_gain):
+    """Crossover frequency and phase margin of a loop gain T, negative feedback at phase 0.
+
+    A follower inside the filter sees the filter's own loops at low frequency, so |T| can rise
+    through 1 well below the amplifier's crossover, with the phase of the filter's pole pair
+    there. The margin is the amplifier's: at the highest frequency where |T| falls through 1,
+    from the phase wrapped to +-180 degrees.
+    """
+    start = np.degrees(np.angle(loop_gain[0]))
+    if abs(start) > 90:
+        raise MeasureError(f"loop gain starts at {start:.0f} degrees, positive feedback")
+
+    gain = db(loop_gain)
+    if np.max(gain) <= 0:
+        raise MeasureError("loop gain never exceeds 1")
+    above = gain > 0
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    if falling.size == 0:
+        raise MeasureError("loop gain never falls through 1 in the sweep")
+
+    index = falling[-1]
+    share = gain[index] / (gain[index] - gain[index + 1])
+    x = np.log(frequency[index : index + 2])
+    phase = np.unwrap(np.angle(loop_gain[index : index + 2]))
+    wrapped = np.degrees(np.angle(np.exp(1j * (phase[0] + share * (phase[1] - phase[0])))))
+    return float(np.exp(x[0] + share * (x[1] - x[0]))), float(180 - abs(wrapped))
+
+
+GENERATORS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf)$")
+
+
+def noise_shares(text, top="xdut.xfilter."):
+    """Integrated output noise of each block, from ngspice's noise2 vectors of every device.
+
+    Returns the total and a map of block name to its share (root of the sum of squares). Devices
+    directly in the filter top (R1 and R2) count as "top", the testbench's own resistors as
+    "bench". The shares must add up to the total, so a device that was missed fails.
+    """
+    total, shares = None, {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("onoise_total"):
+            continue
+        if not NUMBER_TEXT.fullmatch(value.strip()):
+            raise MeasureError(f"unreadable noise line {line.strip()!r}")
+        figure = float(value)
+        if name == "onoise_total":
+            total = figure
+            continue
+        if GENERATORS.search(name):
+            continue
+        path = name.split(".", 2)[-1] if name.startswith("onoise_total.") else name.split("_", 2)[-1].split(".", 1)[-1]
+        if top in path:
+            inner = path.split(top, 1)[1].split(".")
+            block = inner[0].removeprefix("x") if len(inner) > 2 else "top"
+        else:
+            block = "bench"
+        shares[block] = shares.get(block, 0.0) + figure**2
+    if total is None:
+        raise MeasureError("no onoise_total")
+    if not shares:
+        raise MeasureError("no device noise")
+    summed = sum(shares.values()) ** 0.5
+    if abs(summed / total - 1) > 0.01:
+        raise MeasureError(f"device shares add up to {summed:g}, total is {total:g}")
+    return total, {block: value**0.5 for block, value in shares.items()}

@@ -1,0 +1,158 @@
+import argparse
+import math
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from biquad import MeasureError, measure
+from biquad.wrdata import read_transfer, read_transient
+
+STATES = ("q5lo", "q5hi")
+LOOPS = ("cc1", "cc2", "cc3", "refbuf", "outbuf")
+
+
+@contextmanager
+def reading(path):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+
+
+def lowpass_file(path):
+    with reading(path):
+        frequency, h = read_transfer(path)
+        return frequency, h, measure.fit_lowpass(frequency, h)
+
+
+def lp(folder):
+    path = folder / "lp.txt"
+    frequency, h, fit = lowpass_file(path)
+    with reading(path):
+        gain = measure.gain_at(frequency, h, 1e3)
+    held = abs(gain) <= 0.5 and abs(fit.q / 0.7071 - 1) <= 0.15
+    return {"f0_mhz": fit.f0 / 1e6, "q": fit.q, "gain_db": gain, "held": int(held)}
+
+
+def bp(folder):
+    path = folder / "bp.txt"
+    with reading(path):
+        result = measure.bandpass(*read_transfer(path))
+    return {"q": result.q, "f0_mhz": result.f0 / 1e6, "gain_db": result.gain_db}
+
+
+def notch(folder):
+    depths, nulls = {}, {}
+    for state in STATES:
+        fit = lowpass_file(folder / f"lp_{state}.txt")[2]
+        path = folder / f"notch_{state}.txt"
+        with reading(path):
+            frequency, h = read_transfer(path)
+            depths[state] = measure.notch_depth(frequency, h, fit.f0)
+            nulls[state] = measure.notch_null(frequency, h)
+
+    figures = {"depth_db": min(depths.values())}
+    figures.update({f"depth_{state}_db": depths[state] for state in STATES})
+    figures.update({f"null_{state}_mhz": nulls[state] / 1e6 for state in STATES})
+    return figures
+
+
+def thd(folder):
+    path = folder / "thd.txt"
+    with reading(path):
+        time, vectors = read_transient(path)
+        amplitudes = measure.harmonics(time, vectors[:, 0])
+        return {"thd_dbc": measure.thd(amplitudes), "fundamental_v": amplitudes[0]}
+
+
+def modes(folder):
+    f0 = lowpass_file(folder / "mode_lp.txt")[2].f0
+    held = {}
+    for mode, holds in measure.MODES.items():
+        path = folder / f"mode_{mode}.txt"
+        with reading(path):
+            held[mode] = int(holds(*read_transfer(path), f0))
+
+    figures = {"modes_ok": sum(held.values())}
+    figures.update({f"{mode}_ok": value for mode, value in held.items()})
+    figures["f0_mhz"] = f0 / 1e6
+    return figures
+
+
+def loops(folder):
+    margins = {}
+    for name in LOOPS:
+        for state in STATES:
+            path = folder / f"loop_{name}_{state}.txt"
+            with reading(path):
+                frequency, h = read_transfer(path)
+                margins[name, state] = measure.phase_margin(frequency, -h)
+
+    figures = {"pm_min_deg": min(margin for _, margin in margins.values())}
+    for (name, state), (crossover, margin) in margins.items():
+        figures[f"pm_{name}_{state}_deg"] = margin
+        figures[f"fc_{name}_{state}_mhz"] = crossover / 1e6
+    return figures
+
+
+def noise(folder):
+    path = folder / "noise_parts.txt"
+    with reading(path):
+        try:
+            text = path.read_text(encoding="ascii")
+        except (OSError, UnicodeDecodeError) as error:
+            raise MeasureError(f"unreadable ({error})") from None
+        total, shares = measure.noise_shares(text)
+    return {f"share_{block}_uvrms": 1e6 * value for block, value in sorted(shares.items())}
+
+
+BENCHES = {"lp": lp, "noise": noise, "bp": bp, "notch": notch, "thd": thd, "modes": modes, "loops": loops}
+
+
+def measure_bench(bench, folder):
+    with np.errstate(divide="raise", over="raise", invalid="raise"):
+        try:
+            figures = BENCHES[bench](Path(folder))
+        except (FloatingPointError, np.linalg.LinAlgError) as error:
+            raise MeasureError(f"numerical failure ({error})") from None
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures
+
+
+def show(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m biquad.post",
+        description="Print the figures of one bench from the files that its deck wrote.",
+    )
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+
+    try:
+        figures = measure_bench(args.bench, folder)
+    except MeasureError as error:
+        print(f"biquad.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    # print nothing until every figure exists, to avoid a partial result
+    print("\n".join(f"{name} = {show(value)}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
