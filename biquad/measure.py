@@ -57,10 +57,11 @@ def gain_at(frequency, h, target):
 
 
 def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
-    """Fit K w0^2 / ((s^2 + s w0/Q + w0^2)(1 + s/wp)) to h between low and high.
+    """Fit K w0^2 (1 + s/wz) / ((s^2 + s w0/Q + w0^2)(1 + s/wp)) to h between low and high.
 
-    A negative wp is a phase lead in the band (parasitic capacitance across a resistor gives one),
-    and is kept: only the pole pair has to lie in the left half plane.
+    The real zero takes up feedthrough, which stands out once the passband gain is low (q5 high),
+    and the extra pole the conveyors' own lag. Either may come out negative. Only the pole pair has
+    to lie in the left half plane, and only it sets f0 and Q.
     """
     check_span(frequency, low, high)
     inside = (frequency >= low * (1 - SPAN_TOLERANCE)) & (frequency <= high * (1 + SPAN_TOLERANCE))
@@ -70,7 +71,7 @@ def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
     if np.any(target == 0):
         raise MeasureError("response is exactly zero")
 
-    # denominator 1 + c1 s + c2 s^2 (+ c3 s^3), with s scaled to the band centre
+    # numerator b0 + b1 s, denominator 1 + c1 s + c2 s^2 + c3 s^3, s scaled to the band centre
     scale = np.sqrt(low * high)
     s = 1j * frequency[inside] / scale
     powers = np.stack([s, s**2, s**3], axis=1)
@@ -79,19 +80,21 @@ def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
     weight = 1 / np.abs(target)
     coefficients = np.zeros(powers.shape[1])
     for _ in range(50):
-        rows = np.column_stack([np.ones_like(s), -target[:, None] * powers]) * weight[:, None]
+        rows = np.column_stack([np.ones_like(s), s, -target[:, None] * powers]) * weight[:, None]
         right = target * weight
         solution = np.linalg.lstsq(
             np.vstack([rows.real, rows.imag]), np.concatenate([right.real, right.imag]), rcond=None
         )[0]
         previous = coefficients
-        gain, coefficients = solution[0], solution[1:]
+        numerator, coefficients = solution[0] + solution[1] * s, solution[2:]
         denominator = 1 + powers @ coefficients
         weight = 1 / np.abs(denominator * target)
         if np.allclose(coefficients, previous, rtol=1e-10, atol=1e-12):
             break
+    gain = float(solution[0])
+    zero = abs(solution[0] / solution[1]) * scale if solution[1] != 0 else np.inf
 
-    residual = float(np.sqrt(np.mean(np.abs(gain / denominator / target - 1) ** 2)))
+    residual = float(np.sqrt(np.mean(np.abs(numerator / denominator / target - 1) ** 2)))
     if residual > FIT_RESIDUAL:
         raise MeasureError(f"fit leaves {100 * residual:.1f}% rms residual")
 
@@ -117,6 +120,8 @@ def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
     f0 = float(scale * np.sqrt(a0))
     if not low <= f0 <= high:
         raise MeasureError(f"fitted f0 {f0:g} Hz lies outside {low:g} to {high:g} Hz")
+    if zero < f0:
+        raise MeasureError(f"fitted zero at {zero:g} Hz lies below f0, so the response is no lowpass")
     return LowpassFit(f0=f0, q=float(np.sqrt(a0) / a1), gain=float(gain), pole=pole, residual=residual)
 
 
@@ -265,15 +270,11 @@ MODES = {
 def phase_margin(frequency, loop_gain):
     """Crossover frequency and phase margin of a loop gain T, negative feedback at phase 0.
 
-    A follower inside the filter sees the filter's own loops at low frequency, so |T| can rise
-    through 1 well below the amplifier's crossover, with the phase of the filter's pole pair
-    there. The margin is the amplifier's: at the highest frequency where |T| falls through 1,
-    from the phase wrapped to +-180 degrees.
+    A follower inside the filter sees the filter's own loops below its crossover, so |T| can rise
+    through 1 and its phase can wander there. The margin is the amplifier's: at the highest
+    frequency where |T| falls through 1, from the phase wrapped to +-180 degrees. A negative-feedback
+    loop lags there; a phase that leads at the crossover is positive feedback.
     """
-    start = np.degrees(np.angle(loop_gain[0]))
-    if abs(start) > 90:
-        raise MeasureError(f"loop gain starts at {start:.0f} degrees, positive feedback")
-
     gain = db(loop_gain)
     if np.max(gain) <= 0:
         raise MeasureError("loop gain never exceeds 1")
@@ -287,7 +288,9 @@ def phase_margin(frequency, loop_gain):
     x = np.log(frequency[index : index + 2])
     phase = np.unwrap(np.angle(loop_gain[index : index + 2]))
     wrapped = np.degrees(np.angle(np.exp(1j * (phase[0] + share * (phase[1] - phase[0])))))
-    return float(np.exp(x[0] + share * (x[1] - x[0]))), float(180 - abs(wrapped))
+    if wrapped > 0:
+        raise MeasureError(f"loop gain leads by {wrapped:.0f} degrees at its crossover, positive feedback")
+    return float(np.exp(x[0] + share * (x[1] - x[0]))), float(180 + wrapped)
 
 
 GENERATORS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf)$")
@@ -314,7 +317,10 @@ def noise_shares(text, top="xdut.xfilter."):
             continue
         if GENERATORS.search(name):
             continue
-        path = name.split(".", 2)[-1] if name.startswith("onoise_total.") else name.split("_", 2)[-1].split(".", 1)[-1]
+        if name.startswith("onoise_total."):
+            path = name.split(".", 2)[-1]
+        else:
+            path = name.split("_", 2)[-1].split(".", 1)[-1]
         if top in path:
             inner = path.split(top, 1)[1].split(".")
             block = inner[0].removeprefix("x") if len(inner) > 2 else "top"

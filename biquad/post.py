@@ -69,13 +69,23 @@ def thd(folder):
 
 
 def modes(folder):
-    f0 = lowpass_file(folder / "mode_lp.txt")[2].f0
-    held = {}
-    for mode, holds in measure.MODES.items():
+    responses = {}
+    for mode in measure.MODES:
         path = folder / f"mode_{mode}.txt"
         with reading(path):
-            held[mode] = int(holds(*read_transfer(path), f0))
+            responses[mode] = read_transfer(path)
 
+    # a response with no lowpass shape has no f0 to judge the other modes by, so none of them holds
+    try:
+        f0 = measure.fit_lowpass(*responses["lp"]).f0
+    except MeasureError as error:
+        print(f"biquad.post modes: mode_lp.txt: {error}; no mode is counted", file=sys.stderr)
+        return {"modes_ok": 0, **{f"{mode}_ok": 0 for mode in measure.MODES}}
+
+    held = {}
+    for mode, holds in measure.MODES.items():
+        with reading(folder / f"mode_{mode}.txt"):
+            held[mode] = int(holds(*responses[mode], f0))
     figures = {"modes_ok": sum(held.values())}
     figures.update({f"{mode}_ok": value for mode, value in held.items()})
     figures["f0_mhz"] = f0 / 1e6

@@ -52,8 +52,10 @@ def test_phase_lead_keeps_the_pair():
 
 
 def test_response_that_is_no_lowpass_fails():
-    with pytest.raises(MeasureError, match="residual"):
+    with pytest.raises(MeasureError, match="no lowpass"):
         fit_lowpass(FREQUENCY, biquad(FREQUENCY, 1e6, 0.7071, "bp"))
+    with pytest.raises(MeasureError, match="no lowpass|residual"):
+        fit_lowpass(FREQUENCY, biquad(FREQUENCY, 1e6, 0.7071, "hp"))
 
 
 @pytest.mark.parametrize(
@@ -66,3 +68,11 @@ def test_held(tmp_path, q, gain, held):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(gain)), abs=0.01)
     assert figures["q"] == pytest.approx(q, rel=0.005)
     assert figures["held"] == held
+
+
+def test_feedthrough_zero_keeps_the_pair():
+    # a lowpass with a passband gain of 0.141 and a feedthrough path at -45 dB
+    h = biquad(FREQUENCY, 1e6, 5, "lp", gain=-0.141, pole=30e6) + 0.0056
+    fit = fit_lowpass(FREQUENCY, h)
+    assert fit.f0 == pytest.approx(1e6, rel=0.01)
+    assert fit.q == pytest.approx(5, rel=0.03)

@@ -55,3 +55,19 @@ def test_sweep_short_of_5_f0_fails(tmp_path):
     write_modes(tmp_path, frequency=sweep(1e3, 4e6))
     with pytest.raises(MeasureError, match="mode_lp.txt: sweep covers"):
         measure_bench("modes", tmp_path)
+
+
+def test_no_lowpass_counts_no_mode(tmp_path):
+    # a filter whose lowpass routing gives a bandpass has no f0 to judge the others by
+    write_modes(tmp_path, lp=biquad(FREQUENCY, F0, 0.7071, "bp"))
+    figures = measure_bench("modes", tmp_path)
+    assert figures["modes_ok"] == 0
+    assert "f0_mhz" not in figures
+
+
+def test_garbled_mode_file_fails(tmp_path):
+    write_modes(tmp_path)
+    path = tmp_path / "mode_notch.txt"
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(MeasureError, match="mode_notch.txt"):
+        measure_bench("modes", tmp_path)
