@@ -5,7 +5,7 @@ BLOCKS := bias ddcc_dc ddcc_beta ddcc_ac ddcc_loop ddcc_noise buffer_dc buffer_z
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup signoff test blocks clean
+.PHONY: all setup signoff test blocks readme clean
 
 all: signoff
 
@@ -35,3 +35,6 @@ blocks: setup
 
 clean:
 	rm -rf build
+
+readme: setup
+	python -m biquad.report --run "Figures from \`signoff run signoff/biquad.toml\` on $$(date +%F), every one on the schematic (transistors with estimated wire loads), at the worst of the corners tt, slow and fast."

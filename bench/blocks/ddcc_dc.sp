@@ -46,6 +46,18 @@ let error_090_mv = 1e3*vecmax(abs(em - slope*dm))
 let gain_090 = 1 + slope
 print offset_090_mv error_090_mv gain_090
 
+* the +-0.3 v sweep into 11.85k needs more than the class-a current and clips at the ends.
+* the fit is repeated over +-0.15 v, which covers the filter's x currents (about 8 ua at most).
+dc vdiff -0.15 0.15 0.005
+let d = v(diff)
+let err = v(x) - (v(y1) - v(y2) + v(ref))
+let dm = d - mean(d)
+let em = err - mean(err)
+let slope = mean(dm*em) / mean(dm*dm)
+let error_090_narrow_mv = 1e3*vecmax(abs(em - slope*dm))
+let gain_090_narrow = 1 + slope
+print error_090_narrow_mv gain_090_narrow
+
 * idle current at rest, from a transient
 tran 10n 10u
 let current = 1e6*i(vsupply)

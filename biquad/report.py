@@ -1,0 +1,96 @@
+"""Results table of the README, from the values that a sign-off run leaves."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from biquad.corners import worst_corner
+
+START = "<!-- results: written by make readme -->"
+END = "<!-- end of results -->"
+
+
+def read_values(path):
+    """{row: {where: (value, unit, netlist)}} from signoff's values.csv."""
+    rows = {}
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ValueError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            try:
+                value = float(line["value"]) if line["value"] else None
+            except ValueError:
+                raise ValueError(f"{path}: {line['row']} at {line['where']}: {line['value']!r} is no number") from None
+            rows.setdefault(line["row"], {})[line["where"]] = (value, line["unit"], line["netlist"])
+    return rows
+
+
+def read_pending(path):
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts)
+
+
+def table(specs, values, pending, config="biquad"):
+    lines = [
+        "| Row | Limit | Worst | Unit | Corner | Source | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for spec in specs:
+        name = spec["name"]
+        found = {where: entry for where, entry in values.get(name, {}).items() if entry[0] is not None}
+        open_reason = pending.get(f"{config}:spec:{name}")
+        if not found:
+            status = "not measured" + (f" (pending: {open_reason})" if open_reason else "")
+            lines.append(f"| {name} | {limit_text(spec)} | | {spec.get('unit', '')} | | | {status} |")
+            continue
+        where = worst_corner({key: entry[0] for key, entry in found.items()}, spec.get("min"), spec.get("max"))
+        value, unit, netlist = found[where]
+        met = spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
+        status = "met" if met else "missed"
+        if spec.get("stretch"):
+            status += " (stretch)"
+        elif not met and open_reason:
+            status += " (pending)"
+        lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} | {unit} | {where} | {netlist} | {status} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m biquad.report", description=__doc__)
+    parser.add_argument("--limits", default="signoff/biquad.limits.toml")
+    parser.add_argument("--values", default="build/signoff/biquad/spec/values.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--run", required=True, help="words naming the run that made the values")
+    args = parser.parse_args(argv)
+
+    specs = tomllib.loads(Path(args.limits).read_text())["spec"]
+    text = "\n\n".join([args.run, table(specs, read_values(args.values), read_pending(args.pending))])
+    readme = Path(args.readme).read_text()
+    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(readme):
+        print(f"{args.readme} has no results markers", file=sys.stderr)
+        return 1
+    Path(args.readme).write_text(pattern.sub(lambda match: f"{START}\n{text}\n{END}", readme))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+Lowpass fit with q5 high
+========================
+
+The notch bench fits the lowpass of the same q5 state to find the f0 at which the notch is read. With
+q5 high the fit of a biquad with one extra pole left 8% rms residual and gave no figure.
+
+Cause: with q5 high the lowpass passband gain is R4/R3 = 0.141, and feedthrough near -45 dB turns the
+phase above 2 MHz, which no all-pole model follows.
+
+Fix: the fit carries one real zero as well as the extra pole. With q5 low the f0 moved by 0.08%; with
+q5 high the residual fell to 1.3%. A fitted zero below f0 is rejected, so a bandpass is not taken for
+a lowpass.

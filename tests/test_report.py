@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from biquad.report import read_values, table
+
+CASES = Path(__file__).parent / "cases"
+SPECS = [
+    {"name": "bp_q", "min": 4.4, "max": 5.6},
+    {"name": "thd", "max": -46, "unit": "dBc"},
+    {"name": "stability", "min": 45, "unit": "deg"},
+    {"name": "model_f0", "max": 3, "unit": "%"},
+]
+
+
+def rows(text):
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines()[2:]]
+    return {row[0]: row for row in cells}
+
+
+def test_worst_corner_each_row():
+    found = rows(table(SPECS, read_values(CASES / "values_two_orders.csv"), {"biquad:spec:stability": "margin short"}))
+    assert found["bp_q"][2:5] == ["4.5", "", "slow"]
+    assert found["thd"][2:5] == ["-47", "dBc", "slow"]
+    assert found["stability"][4] == "fast"
+    assert found["stability"][6].startswith("missed (pending)")
+    assert found["model_f0"][6].startswith("not measured")
+
+
+def test_worst_corner_in_the_other_order(tmp_path):
+    text = (CASES / "values_two_orders.csv").read_text()
+    swapped = text.replace("thd,slow,-47.0", "thd,slow,-52.0").replace("thd,fast,-52.0", "thd,fast,-47.0")
+    (tmp_path / "values.csv").write_text(swapped)
+    found = rows(table(SPECS, read_values(tmp_path / "values.csv"), {}))
+    assert found["thd"][4] == "fast"
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nthd,tt,-4x7,dBc,schematic\n")
+    with pytest.raises(ValueError, match="no number"):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value\nthd,tt,-47\n")
+    with pytest.raises(ValueError, match="columns"):
+        read_values(tmp_path / "values.csv")
