@@ -45,7 +45,7 @@ def bp(folder):
 
 
 def notch(folder):
-    depths, nulls = {}, {}
+    depths, nulls, poles = {}, {}, {}
     for state in STATES:
         fit = lowpass_file(folder / f"lp_{state}.txt")[2]
         path = folder / f"notch_{state}.txt"
@@ -53,10 +53,13 @@ def notch(folder):
             frequency, h = read_transfer(path)
             depths[state] = measure.notch_depth(frequency, h, fit.f0)
             nulls[state] = measure.notch_null(frequency, h)
+        poles[state] = fit
 
     figures = {"depth_db": min(depths.values())}
     figures.update({f"depth_{state}_db": depths[state] for state in STATES})
     figures.update({f"null_{state}_mhz": nulls[state] / 1e6 for state in STATES})
+    figures.update({f"f0_{state}_mhz": poles[state].f0 / 1e6 for state in STATES})
+    figures.update({f"q_{state}": poles[state].q for state in STATES})
     return figures
 
 
