@@ -3,9 +3,11 @@
 
 * vbp is not used here and stays only for the port order
 * input pair and tail
+* As the output buffer, inp sits on vz with about 20 kohm behind it. The pair is kept small because
+* its gate capacitance lets the moving tail pull inp along, which costs loop phase at the crossover.
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice the vbn unit, 19 ua
-xinn n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion, low gds, flicker area
-xinp n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion, low gds, flicker area
+xinn n1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion, small gate capacitance
+xinp n2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ weak inversion, small gate capacitance
 
 * mirror load
 xload1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for first-stage gain
@@ -22,7 +24,7 @@ xhold vbn ng vss sky130_fd_pr__res_high_po w=1 l=1230 $ 400 kohm, corner near 27
 
 * miller compensation
 xzero n2 nz vss sky130_fd_pr__res_high_po w=1 l=6 $ near 1/gm of the output, keeps gain margin
-xmiller nz out sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.06 pf, 60 degrees with 2 pf at fast
+xmiller nz out sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.06 pf, crossover near 30 mhz for zout
 
 * wire estimates
 cn2 n2 vss 10f $ estimate, n2 spans the output devices

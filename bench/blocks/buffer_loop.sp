@@ -17,6 +17,13 @@ vinjo innlo outlo dc 0 ac 1
 cloado outlo 0 2p
 rloado outlo 0 50k
 
+* loop broken at the load, output buffer fed from vz's 20 kohm
+rsrcs hold ins 20k
+xloops ins innls outls vbn vbp vdd 0 buffer
+vinjs innls outls dc 0 ac 1
+cloads outls 0 2p
+rloads outls 0 50k
+
 * loop broken at the load, reference buffer
 xloopr ref innlr outlr vbn vbp vdd 0 buffer
 vinjr innlr outlr dc 0 ac 1
@@ -27,6 +34,12 @@ rloadr outlr ref 5k
 xfollow in outf outf vbn vbp vdd 0 buffer
 cloadf outf 0 2p
 rloadf outf 0 50k
+
+* closed follower fed from 20 kohm
+rsrcf in insf 20k
+xfollows insf outfs outfs vbn vbp vdd 0 buffer
+cloadfs outfs 0 2p
+rloadfs outfs 0 50k
 
 .control
 ac dec 50 10k 1g
@@ -51,6 +64,17 @@ let gm_out_db = -gain_180_out_db
 let gm_ref_db = -gain_180_ref_db
 print gm_out_db gm_ref_db
 
+let ts = -v(outls)/v(innls)
+let tsmag = db(ts)
+let tsphase = 180/pi*cph(ts)
+meas ac ugb_src_hz when tsmag=0
+meas ac phase_src_deg find tsphase when tsmag=0
+meas ac gain_180_src_db find tsmag when tsphase=-180
+let pm_src_deg = 180+phase_src_deg
+let ugb_src_mhz = ugb_src_hz/1e6
+let gm_src_db = -gain_180_src_db
+print pm_src_deg ugb_src_mhz gm_src_db
+
 let follow = v(outf)/v(in)
 let followmag = db(follow)
 let followphase = 180/pi*cph(follow)
@@ -61,5 +85,8 @@ meas ac follow_gain_1mhz_db find followmag at=1meg
 let follow_bw_mhz = follow_bw_hz/1e6
 let follow_peak_db = vecmax(followmag)
 print follow_bw_mhz follow_peak_db
+let followsmag = db(v(outfs)/v(in))
+let follow_src_peak_db = vecmax(followsmag)
+print follow_src_peak_db
 .endc
 .end
