@@ -1,4 +1,4 @@
-ddcc block: y-to-z phase at 1.25 MHz, x bandwidth, z output resistance
+ddcc block: y-to-z phase at 1 MHz under three x loads, x bandwidth, z output resistance
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuit/bias.sp
 .include ../../circuit/ddcc.sp
@@ -14,24 +14,39 @@ xdut y1 ref ref x x z vbn vbnc vbp vbpc vdd 0 ddcc
 rload x ref 11.85k
 vz z 0 dc {vcm} ac 0
 
+* the z current is referred to the ideal y1/r, so a positive phase is a lead of the copy
 .control
 save v(x) i(vz)
 
-* y1 to z current, referred to the ideal y1/11.85k
 ac dec 50 100k 2g
 let zgain = i(vz)*11.85e3
 let zphase = 180/pi*cph(zgain)
 let zmag = mag(zgain)
 let xdb = db(v(x))
-meas ac zphase_deg find zphase at=1.25e6
-meas ac zgain_mag find zmag at=1.25e6
+meas ac zphase_11k_deg find zphase at=1e6
+meas ac zgain_11k find zmag at=1e6
 meas ac x_bw find frequency when xdb=-3
-let lag_deg = -zphase_deg
-let lag_ns = 1e9*lag_deg/(360*1.25e6)
 let x_bw_mhz = x_bw/1e6
-print lag_deg lag_ns x_bw_mhz
+print x_bw_mhz
+
+alter rload resistance=20e3
+ac dec 50 100k 2g
+let zgain = i(vz)*20e3
+let zphase = 180/pi*cph(zgain)
+let zmag = mag(zgain)
+meas ac zphase_20k_deg find zphase at=1e6
+meas ac zgain_20k find zmag at=1e6
+
+alter rload resistance=141.4e3
+ac dec 50 100k 2g
+let zgain = i(vz)*141.4e3
+let zphase = 180/pi*cph(zgain)
+let zmag = mag(zgain)
+meas ac zphase_141k_deg find zphase at=1e6
+meas ac zgain_141k find zmag at=1e6
 
 * z output resistance and capacitance, z driven alone
+alter rload resistance=11.85e3
 alter vy1 acmag=0
 alter vz acmag=1
 ac dec 10 100k 10meg
