@@ -18,17 +18,16 @@ xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1 l=17.49
 xr1d r1n3 vref vss sky130_fd_pr__res_high_po w=1 l=17.49
 
 * c1, five 2 pF units, top plate on v1
-* each unit has 2.1 k in series, a lead that cancels the followers' lag in the w0 loop
-xc1a c1a vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1b c1b vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1c c1c vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1d c1d vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1e c1e vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xrc1a v1 c1a vss sky130_fd_pr__res_high_po w=1 l=5.29
-xrc1b v1 c1b vss sky130_fd_pr__res_high_po w=1 l=5.29
-xrc1c v1 c1c vss sky130_fd_pr__res_high_po w=1 l=5.29
-xrc1d v1 c1d vss sky130_fd_pr__res_high_po w=1 l=5.29
-xrc1e v1 c1e vss sky130_fd_pr__res_high_po w=1 l=5.29
+xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* lead across r1, cancels the followers' lag in the w0 loop
+* its series resistor keeps the branch resistive at cc1's crossover
+xca1 x1 rca1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrca1 rca1 vref vss sky130_fd_pr__res_high_po w=1 l=58
 
 * core: cc2 (x = vin2 - v1 + vz, z into c2), r3, r4 and the q5 switch
 xcore vin2 v1 vz x2 xs2 v2 vbn vbnc vbp vbpc vdd vss x3 vz vref q5 core

@@ -23,7 +23,7 @@ xr3b r3n1 r3n2 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3c r3n2 r3n3 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3d r3n3 r3m vss sky130_fd_pr__res_high_po w=1 l=14.2
 
-* r3b for q 5, units to vref; the last, short one sets q 5.0 at tt on the transistor filter
+* r3b for q 5, units to vref; the last, short one sets q at tt on the transistor filter
 xr3b01 r3m r3b1 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b02 r3b1 r3b2 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b03 r3b2 r3b3 vss sky130_fd_pr__res_high_po w=1 l=14.2
@@ -48,9 +48,7 @@ xr3b21 r3b20 r3b21 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b22 r3b21 r3b22 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b23 r3b22 r3b23 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b24 r3b23 r3b24 vss sky130_fd_pr__res_high_po w=1 l=14.2
-xr3b25 r3b24 r3b25 vss sky130_fd_pr__res_high_po w=1 l=14.2
-xr3b26 r3b25 r3b26 vss sky130_fd_pr__res_high_po w=1 l=14.2
-xr3btrim r3b26 vref vss sky130_fd_pr__res_high_po w=1 l=3.44
+xr3btrim r3b24 vref vss sky130_fd_pr__res_high_po w=1 l=4.67
 
 * q5 switch across r3b, on while q5 is low
 * the gate sits at vref, so its on-resistance only adds to r3a and never moves f0

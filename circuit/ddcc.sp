@@ -21,26 +21,51 @@ xcb b vbpc mb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 
 xma ma b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmb
 xca a vbpc ma vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xcb
 
+* local cascode gates
+* dx settles at vgb + vsg(xbx), so the drivers see the drop on xqr, because xqp runs at the density of xbx.
+* vbnc is left unused, the nmos cascodes sit on vbnl to give the long sinks about 0.2 v above vdsat.
+xqr vdd rs vss sky130_fd_pr__res_high_po w=1 l=200 $ about 70k, 0.35 v for the drivers
+xqp vgb vgb rs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of xbx
+xqn vgb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4.7 ua
+xqs vbnl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4.8 ua
+xrn vbnl nd vss sky130_fd_pr__res_high_po w=1 l=260 $ about 90k, 0.4 v for the sinks
+xqd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ density of xkx
+xfn vbnl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, holds vbnl against x and z
+
 * x stage
 * the sinks are lvt on the regular-vt vbn, which nearly halves their gm/id and their thermal noise.
 * the class-a current then moves with the split between the flavours, from 21 ua at fast to 29 ua at slow.
 xdx dx a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ narrow, its vsg keeps xca saturated at fast
-xcx x vbpc dx vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ l=1 for output resistance, wide for xdx headroom
+xcx x gx dx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small gate, keeps the booster fast
 xsx nx vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 24 ua class-a, long for flicker
-xkx x vbnc nx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt puts xsx 0.1 v above vdsat
+xkx x vbnl nx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt, room for z down to 0.6 v
+
+* x booster
+* a folded common-gate booster holds dx at the vgb reference and drives the cascode gate.
+* its 0.35 ua is taken from dx, and the z booster takes the same from dz, so the copy is not offset.
+xbx mx vgb dx vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense device
+xnx mx mx vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror pole well above the booster crossover
+xox gx mx vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xnx
+xlx gx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the booster current
 
 * z copy
 xdz dz a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xdx
-xcz z vbpc dz vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ copy of xcx
+xcz z gz dz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xcx
 xsz nz vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ copy of xsx
-xkz z vbnc nz vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xkx
+xkz z vbnl nz vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xkx
+
+* z booster
+xbz mz vgb dz vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbx
+xnz mz mz vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xnx
+xoz gz mz vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xox
+xlz gz vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xlx
 
 * buffered miller capacitor
 * the capacitor is driven from a follower of x, because a capacitor on x draws a current the z copy does not carry.
 * the follower runs at 19 ua since its pole at gm/cc otherwise peaks the loop gain near 300 mhz.
 xfx vdd x fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate on x, short for speed
 xsf fb vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua
-xcc a fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 ff, 46 deg at fast under the lightest x load
+xcc a fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 ff, 53 deg at fast under the lightest x load
 
 * a small direct capacitor keeps the compensation above the follower pole, at about 0.5 deg of copy lead with 141k
 xcd a x sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25

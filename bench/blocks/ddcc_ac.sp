@@ -54,5 +54,18 @@ let zres = 1e-6/abs(real(i(vz)))
 let zcap = 1e15*abs(imag(i(vz)))/(2*pi*frequency)
 meas ac rz_mohm find zres at=1e6
 meas ac cz_ff find zcap at=1e6
+
+* the same at both ends of the swing, x and z together, which moves the x current by 12.7 ua
+alter vy1 dc=0.75
+alter vz dc=0.75
+ac dec 10 100k 10meg
+let zres = 1e-6/abs(real(i(vz)))
+meas ac rz_075_mohm find zres at=1e6
+
+alter vy1 dc=1.05
+alter vz dc=1.05
+ac dec 10 100k 10meg
+let zres = 1e-6/abs(real(i(vz)))
+meas ac rz_105_mohm find zres at=1e6
 .endc
 .end

@@ -15,6 +15,9 @@ xdut y1 ref ref x x z vbn vbnc vbp vbpc vdd 0 ddcc
 rload x ref 11.85k
 vz z 0 {vcm}
 
+* z noise current read through a noiseless transresistance of 1 mohm
+hz zsense 0 vz 1e6
+
 .control
 noise v(x) vy1 dec 20 1k 1meg
 setplot noise1
@@ -26,5 +29,15 @@ print noise_10k_nv noise_1m_nv
 setplot noise2
 let x_noise_uvrms = 1e6*onoise_total
 print x_noise_uvrms
+
+* z current noise, 1 khz to 1 mhz, with x driven from y1 as above
+noise v(zsense) vy1 dec 20 1k 1meg
+setplot noise3
+let zdensity = 1e12*onoise_spectrum/1e6
+let z_noise_10k_pa = zdensity[20]
+print z_noise_10k_pa
+setplot noise4
+let z_noise_narms = 1e9*onoise_total/1e6
+print z_noise_narms
 .endc
 .end
