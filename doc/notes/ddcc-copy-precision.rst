@@ -19,6 +19,11 @@ Low X gain.
 
 Output conductance of the X stage.
   Cause: the copy is off by gout (vx - vz). In CC3 with q5 high vz is 0.14 vx, and gout near 1.1 uS
-  put the copy 13% high.
-  Fix: longer and wider PMOS cascodes, for 0.31 to 0.82 uS. At slow the driver has only 0.18 to
-  0.23 V under the vbpc cascode, and the Z output resistance there is 1.4 MOhm.
+  put the copy 13% high. Longer PMOS cascodes brought gout to 0.31 to 0.82 uS, but at slow the
+  drivers had only 0.18 to 0.23 V under the shared vbpc cascodes, the Z output resistance was 1.4 MOhm
+  there, and the bandpass Q spread from 4.1 (slow) to 5.2 (fast) for one setting of R3b.
+  Fix: a local cascode bias inside the conveyor (a branch from vbn) gives the drivers about 0.35 V,
+  and folded common-gate boosters regulate the cascodes of the X stage and the Z copy alike. The Z
+  output resistance is 34 to 52 MOhm, gout 0.02 to 0.03 uS, and the bandpass Q stays within 4.7 to
+  5.2. The drivers' noise now reaches Z whole, and the filter's output noise rose from 172 to
+  204 uVrms.

@@ -9,7 +9,9 @@ leaves a residue of about 0.707 p at vz, whatever R3 is, while the passband gain
 R4/R3, 1 with q5 low and 0.141 with q5 high. For 30 dB at q5 high the w0 loop must be within 0.36
 degrees at every corner. The followers' lag put it 1.4 degrees behind at tt.
 
-Fix: each of the five C1 units has 2.1 kOhm in series, a lead of Rs/sqrt(R1 R2) at f0 that is the same
-at every corner. The null with q5 high is 32 dB deep at tt. The followers' lag scales with f0 and the Z
-output resistance moves the loss of each capacitor node, so the w0 loop is still 0.6 degrees ahead at
-slow and 0.6 behind at fast, where the depth is 19 and 21 dB.
+Fix: a capacitor across R1 (0.24 pF, with 19 kOhm in series so that CC1's load stays resistive at
+its crossover) leads the w0 loop by about the followers' lag at tt. A series resistor with each C1
+unit did the same, but its lead is Rs/sqrt(R1 R2) at every corner while the followers' lag grows with
+f0; the capacitor's lead grows with f0 too and left the better worst corner. The null with q5 high is
+32 dB deep at tt and 23 to 27 dB at slow and fast, where the spread of the remaining lags is not
+cancelled.
