@@ -55,6 +55,11 @@ xr3btrim r3b24 vref vss sky130_fd_pr__res_high_po w=1 l=4.67
 xtgn r3m q5b vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtgp r3m q5 vref vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
+* lag across r4 with q5 high, switched in by q5; it cancels the lead that r3b and the gate's
+* capacitance give the q loop in that state, and it floats with q5 low
+xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc4sw c4n q5b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * q5 inverter
 xinvp q5b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
