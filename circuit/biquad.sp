@@ -12,10 +12,10 @@ xrefbuf vcm vrefs vref vbn vbp vdd vss buffer
 xcc1 v2 vin1 vref x1 xs1 v1 vbn vbnc vbp vbpc vdd vss ddcc
 
 * r1, four units, twice r2
-xr1a x1 r1n1 vss sky130_fd_pr__res_high_po w=1 l=17.49
-xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1 l=17.49
-xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1 l=17.49
-xr1d r1n3 vref vss sky130_fd_pr__res_high_po w=1 l=17.49
+xr1a x1 r1n1 vss sky130_fd_pr__res_high_po w=1 l=16.64
+xr1b r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1 l=16.64
+xr1c r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1 l=16.64
+xr1d r1n3 vref vss sky130_fd_pr__res_high_po w=1 l=16.64
 
 * c1, five 2 pF units, top plate on v1
 xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -24,17 +24,12 @@ xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* lead across r1, cancels the followers' lag in the w0 loop
-* its series resistor keeps the branch resistive at cc1's crossover
-xca1 x1 rca1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrca1 rca1 vref vss sky130_fd_pr__res_high_po w=1 l=58
-
 * core: cc2 (x = vin2 - v1 + vz, z into c2), r3, r4 and the q5 switch
 xcore vin2 v1 vz x2 xs2 v2 vbn vbnc vbp vbpc vdd vss x3 vz vref q5 core
 
 * r2, two units; sets f0 with r1
-xr2a x2 r2n1 vss sky130_fd_pr__res_high_po w=1 l=17.49
-xr2b r2n1 vref vss sky130_fd_pr__res_high_po w=1 l=17.49
+xr2a x2 r2n1 vss sky130_fd_pr__res_high_po w=1 l=16.64
+xr2b r2n1 vref vss sky130_fd_pr__res_high_po w=1 l=16.64
 
 * cc3: x = vin3 - v2, z into r4
 xcc3 vin3 v2 vref x3 xs3 vz vbn vbnc vbp vbpc vdd vss ddcc

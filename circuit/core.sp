@@ -5,11 +5,18 @@
 xcc2 y1 y2 y3 x xs z vbn vbnc vbp vbpc vdd vss ddcc
 
 * c2, five 2 pF units, top plate on v2
-xc2a z vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc2b z vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc2c z vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc2d z vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc2e z vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* each unit has 3.7k in series, a lead that grows with frequency as the followers' lag does,
+* and it serves both loops that pass through c2
+xc2a c2a vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2b c2b vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2c c2c vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2d c2d vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc2e c2e vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xrc2a z c2a vss sky130_fd_pr__res_high_po w=1 l=10.2
+xrc2b z c2b vss sky130_fd_pr__res_high_po w=1 l=10.2
+xrc2c z c2c vss sky130_fd_pr__res_high_po w=1 l=10.2
+xrc2d z c2d vss sky130_fd_pr__res_high_po w=1 l=10.2
+xrc2e z c2e vss sky130_fd_pr__res_high_po w=1 l=10.2
 
 * r4, four 5 k units
 xr4a rz r4n1 vss sky130_fd_pr__res_high_po w=1 l=14.2
@@ -50,6 +57,10 @@ xr3b23 r3b22 r3b23 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b24 r3b23 r3b24 vss sky130_fd_pr__res_high_po w=1 l=14.2
 xr3btrim r3b24 vref vss sky130_fd_pr__res_high_po w=1 l=4.67
 
+* lead across r3a for the q loop alone; its series resistor keeps cc3's load resistive at crossover
+xca r3 rca sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xrca rca r3m vss sky130_fd_pr__res_high_po w=1 l=58
+
 * q5 switch across r3b, on while q5 is low
 * the gate sits at vref, so its on-resistance only adds to r3a and never moves f0
 xtgn r3m q5b vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -57,7 +68,7 @@ xtgp r3m q5 vref vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd
 
 * lag across r4 with q5 high, switched in by q5; it cancels the lead that r3b and the gate's
 * capacitance give the q loop in that state, and it floats with q5 low
-xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 xc4sw c4n q5b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * q5 inverter

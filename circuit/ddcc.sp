@@ -22,9 +22,9 @@ xma ma b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 xca a vbpc ma vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xcb
 
 * local cascode gates
-* dx settles at vgb + vsg(xbx), so the drivers see the drop on xqr, because xqp runs at the density of xbx.
+* dx settles at vgb + vsg(xbx), so the drivers and their degeneration see the drop on xqr, because xqp runs at the density of xbx.
 * vbnc is left unused, the nmos cascodes sit on vbnl to give the long sinks about 0.2 v above vdsat.
-xqr vdd rs vss sky130_fd_pr__res_high_po w=1 l=200 $ about 70k, 0.35 v for the drivers
+xqr vdd rs vss sky130_fd_pr__res_high_po w=1 l=240 $ about 84k, 0.36 v, the drivers keep 0.29 v at slow under their degeneration
 xqp vgb vgb rs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of xbx
 xqn vgb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4.7 ua
 xqs vbnl vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4.8 ua
@@ -33,39 +33,46 @@ xqd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xfn vbnl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, holds vbnl against x and z
 
 * x stage
+* both drivers are degenerated, because a few mv of threshold mismatch otherwise moves the z driver's gm, and with it the copy gain, by several percent.
 * the sinks are lvt on the regular-vt vbn, which nearly halves their gm/id and their thermal noise.
 * the class-a current then moves with the split between the flavours, from 21 ua at fast to 29 ua at slow.
-xdx dx a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ narrow, its vsg keeps xca saturated at fast
+xsdx vdd sx vss sky130_fd_pr__res_high_po w=2 l=12 $ about 2.4k at slow, gm rs near 0.7, wide for matching
+xdx dx a sx vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ narrow, its vsg keeps xca saturated at fast
 xcx x gx dx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small gate, keeps the booster fast
 xsx nx vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 24 ua class-a, long for flicker
 xkx x vbnl nx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt, room for z down to 0.6 v
 
 * x booster
 * a folded common-gate booster holds dx at the vgb reference and drives the cascode gate.
-* its 0.35 ua is taken from dx, and the z booster takes the same from dz, so the copy is not offset.
-xbx mx vgb dx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense device
-xnx mx mx vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror pole well above the booster crossover
-xox gx mx vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xnx
-xlx gx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the booster current
+* its 0.9 ua is taken from dx, and the z booster takes the same from dz, so the copy is not offset.
+* gx carries a capacitor to keep the mirror pole above the booster crossover. without it the boosters oscillate near 10 mhz.
+* a booster offset moves the driver's vds, and 5 mv of it moves the copy gain by 0.27%, so the booster is sized for matching.
+xbx mx vgb dx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sense device, area for offset
+xnx mx mx vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for offset, pole above the booster crossover
+xox gx mx vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xnx
+xlx gx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the booster current, 0.9 ua
+xgx gx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 ff, booster crossover under the mirror pole
 
 * z copy
-xdz dz a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xdx
+xsdz vdd sz vss sky130_fd_pr__res_high_po w=2 l=12 $ copy of xsdx
+xdz dz a sz vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xdx
 xcz z gz dz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xcx
 xsz nz vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ copy of xsx
 xkz z vbnl nz vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xkx
 
 * z booster
-xbz mz vgb dz vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xbx
-xnz mz mz vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xnx
-xoz gz mz vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xox
-xlz gz vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xlx
+xbz mz vgb dz vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xbx
+xnz mz mz vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xnx
+xoz gz mz vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xox
+xlz gz vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xlx
+xgz gz vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ copy of xgx
 
 * buffered miller capacitor
 * the capacitor is driven from a follower of x, because a capacitor on x draws a current the z copy does not carry.
 * the follower runs at 19 ua since its pole at gm/cc otherwise peaks the loop gain near 300 mhz.
 xfx vdd x fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate on x, short for speed
 xsf fb vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua
-xcc a fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 ff, 53 deg at fast under the lightest x load
+xcc a fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 ff, 48 deg at fast under the lightest x load
 
 * a small direct capacitor keeps the compensation above the follower pole, at about 0.5 deg of copy lead with 141k
 xcd a x sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25

@@ -10,14 +10,14 @@ xbias ibias vbn vbnc vbp vbpc vdd 0 bias
 
 vref ref 0 {vcm}
 xdut ref ref ref x xs z vbn vbnc vbp vbpc vdd 0 ddcc
-vinj xs x dc 0 ac 1
+vinj xs x dc 0 ac 1 pulse(0 0.05 0.5u 5n 5n 1u 10u)
 rload x ref 11.85k
 cload x 0 50f
 vz z 0 {vcm}
 
 * the signal runs from xs through the amplifier to x, so the return ratio is -v(x)/v(xs)
 .control
-save v(x) v(xs)
+save v(x) v(xs) v(xdut.dx) v(xdut.dz)
 
 ac dec 40 10k 2g
 let loop = -v(x)/v(xs)
@@ -64,5 +64,20 @@ let margins[1] = $margin_20k
 let margins[2] = $margin_141k
 let pm_min_deg = vecmin(margins)
 print pm_min_deg
+
+* booster settling
+* the ac margin above says nothing of the cascode boosters, whose own loops are closed inside the block.
+* a 50 mv step at the break moves the x current by 4 ua, and dx and dz must be quiet 0.7 us after it has ended.
+alter rload resistance=11.85e3
+tran 0.1n 3u 0 0.1n
+meas tran dx_low min v(xdut.dx) from=2.2u to=3u
+meas tran dx_high max v(xdut.dx) from=2.2u to=3u
+meas tran dz_low min v(xdut.dz) from=2.2u to=3u
+meas tran dz_high max v(xdut.dz) from=2.2u to=3u
+let ripples = vector(2)
+let ripples[0] = dx_high - dx_low
+let ripples[1] = dz_high - dz_low
+let booster_ripple_mv = 1e3*vecmax(ripples)
+print booster_ripple_mv
 .endc
 .end
