@@ -9,9 +9,9 @@ leaves a residue of about 0.707 p at vz, whatever R3 is, while the passband gain
 R4/R3, 1 with q5 low and 0.141 with q5 high. For 30 dB at q5 high the w0 loop must be within 0.36
 degrees at every corner. The followers' lag put it 1.4 degrees behind at tt.
 
-Fix: a capacitor across R1 (0.24 pF, with 19 kOhm in series so that CC1's load stays resistive at
-its crossover) leads the w0 loop by about the followers' lag at tt. A series resistor with each C1
-unit did the same, but its lead is Rs/sqrt(R1 R2) at every corner while the followers' lag grows with
-f0; the capacitor's lead grows with f0 too and left the better worst corner. The null with q5 high is
-32 dB deep at tt and 23 to 27 dB at slow and fast, where the spread of the remaining lags is not
-cancelled.
+Fix: each C2 unit has 3.7 kOhm in series. The lead of that resistor grows with frequency, as the
+followers' lag does, and it serves both loops that pass through C2 (the w0 loop and the Q loop). A
+lead that is the same at every frequency (resistors in series with C1) or one that loads CC1's X node
+(a capacitor across R1) left more of the lag at 5 f0. With q5 high the notch is 31.1 dB deep at tt,
+22.0 at slow and 26.3 at fast. The resistor's lead follows R C2 over the corners, while the
+followers' lag is fixed in time, so the slow corner is over-led and the fast one under-led.

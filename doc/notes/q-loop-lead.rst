@@ -1,14 +1,18 @@
 Lead across R3a for the Q loop
 ==============================
 
-With q5 low the lowpass pole pair sits 4% above the notch null at tt, so the notch read at the
-lowpass f0 is only 24.5 dB deep. The Q loop (CC3, the node vz, CC2's y3 input) lags by about 4 degrees
-at f0, from the followers and about 150 fF on vz.
+With q5 low the lowpass pole pair sat 4% above the notch null at tt, so the notch read at the lowpass
+f0 was only 24.5 dB deep, and at fast the allpass mode rose 1.2 dB above its passband at 5 f0. The Q
+loop (CC3, the node vz, CC2's y3 input) lagged by about 4 degrees at f0 and 21 degrees at 5 f0.
 
-A capacitor across R3a (1.1 pF with 19 kOhm in series, and 0.35 pF across R4 to hold the q5-high
-state) put the pole pair on the null in both q5 states at tt. It was taken out again.
+A capacitor of 1.1 pF across R3a (with 19 kOhm in series, and 0.35 pF across R4 to hold the q5-high
+state) put the pole pair on the null in both q5 states at tt, and was taken out again.
 
-Cause: the same capacitor raises G3 above f0. The direct path from vin3 through CC3 to vz gained
-4 dB at 5 f0, so the highpass, notch and allpass modes failed their limits at 5 f0 at every corner.
+Cause: a capacitor that large raises G3 above f0. The direct path from vin3 through CC3 to vz gained
+4 dB at 5 f0, so the highpass, notch and allpass modes failed at every corner.
 
-Open: the Q-loop lag has to fall at its source (faster followers, less capacitance on vz).
+Fix: most of the lead now comes from the resistors in series with C2, whose lead grows with frequency
+and is shared with the w0 loop. Only the difference between the two loops is trimmed across R3a, with
+115 fF and 19 kOhm, too small to move G3 at 5 f0. With q5 high a 0.76 pF capacitor across R4, switched
+in by q5, cancels the lead that R3b and the gate's capacitance give the Q loop in that state. The
+modes hold at every corner, and with q5 low the notch is 34 to 47 dB deep.

@@ -30,6 +30,23 @@ Only `SIGNOFF PASS` from the sign-off command is signed off. The rows below that
 `signoff/pending` with what was tried, and CI prints that list.
 
 <!-- results: written by make readme -->
+Figures from `signoff run signoff/biquad.toml` on 2026-12-24, every one on the schematic (transistors with estimated wire loads), at the worst of the corners tt, slow and fast.
+
+| Row | Limit | Worst | Unit | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| lp_f0 | at least 0.75, at most 1.25 | 0.7643 | MHz | slow | schematic | met |
+| lp_f0_15pct | at least 0.85, at most 1.15 | 0.7643 | MHz | slow | schematic | missed (stretch) |
+| bp_q | at least 4.4, at most 5.6 | 4.641 |  | slow | schematic | met |
+| lp_mismatch | at least 0.95 | 1 |  | slow, mean of 40 samples | schematic | met |
+| thd | at most -46 | -49.59 | dBc | tt | schematic | met |
+| thd_56 | at most -56 | -49.59 | dBc | tt | schematic | missed (stretch) |
+| notch_depth | at least 30 | 21.98 | dB | slow | schematic | missed (pending) |
+| noise | at most 150 | 180.5 | uVrms | tt | schematic | missed (pending) |
+| power | at most 1.5 | 1.291 | mW | tt | schematic | met |
+| modes_typical | at least 5 | 5 |  | tt | schematic | met |
+| modes_corners | at least 5 | 5 |  | tt | schematic | met |
+| stability | at least 45 | 47.21 | deg | fast | schematic | met |
+| model_f0 | at most 3 | | % | | | not measured (pending: the Verilog-A model and its model bench are not built yet) |
 <!-- end of results -->
 
 ## Pins
@@ -55,6 +72,23 @@ An unused input is tied to the common mode through the same 1 kOhm source impeda
 | Notch | vin3 | R4/R3 |
 | Allpass | vin2 and vin3, q5 low | 1 |
 
+## Blocks
+
+| Cell | Contents | Supply current at tt |
+|---|---|---|
+| bias | NMOS and PMOS references fed from ibias, cascode gates for the blocks | 51 uA with ibias |
+| ddcc | two split-tail degenerated nfet_01v8_lvt pairs, cascoded first-stage mirror, class-A X stage with boosted cascodes and an identical Z copy, Miller capacitor driven from a follower of X | 118 uA |
+| core | CC2 (a ddcc) with C2, R3a, R3b, R4, the q5 transmission gate and its inverter, and the trims of the two loops | |
+| buffer | two-stage Miller amplifier with a capacitor-coupled push on its output sink | 150 uA |
+| biquad | the filter top, not a listed cell: CC1, CC3, R1, R2, C1, the core and two buffers | 707 uA in all |
+
+Three elements trim the phase of the filter's loops, because the followers lag by a few nanoseconds.
+Each C2 unit has 3.7 kOhm in series, a lead for both loops that pass through C2. A 115 fF capacitor
+with 19 kOhm in series across R3a leads the Q loop alone, and a 0.76 pF capacitor across R4, switched
+in by q5, holds the Q loop when q5 is high. R3b ends in a short segment that sets Q 5 at tt. The
+reasons and the runs behind them are in `doc/notes`, and the review of the plan in
+`doc/design_review.rst`.
+
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
@@ -66,8 +100,9 @@ make          # set up, run the sign-off of every row and print the open items
 make test     # set up and run the tests of the measurement code
 ```
 
-`make blocks` runs the block testbenches at every corner and records their output in `doc/blocks.txt`.
-`make readme` rewrites the results table above from the last sign-off run.
+`make blocks` runs the block testbenches at every corner and records their output in `doc/blocks.txt`,
+and `make crossings` runs them at the crossings of the ranges (ss at 85 C, ff at -40 C) into
+`doc/crossings.txt`. `make readme` rewrites the results table above from the last sign-off run.
 
 | Folder | Contents |
 |---|---|
