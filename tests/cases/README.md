@@ -13,3 +13,9 @@ files still match the script.
 | lp_header_columns.txt | the header names four columns over lines of five |
 | lp_text_field.txt | a number with the letter O in its exponent |
 | lp_nan_field.txt | a field of `-nan` |
+
+## Sign-off values
+
+`values_two_orders.csv` is hand-written in the layout of the sign-off tool's `values.csv`. Its corners
+carry unequal figures, so the README table's choice of the worst corner is tested in both orders (the
+test swaps two of them).
