@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from biquad import MeasureError
+from biquad.wrdata import NUMBER
 
 FIT_LOW = 50e3
 FIT_HIGH = 3e6
@@ -13,7 +14,6 @@ HALF_POWER_DB = 10 * np.log10(2)
 # printed scales carry nine digits, so an end point may miss a round limit by a hair
 SPAN_TOLERANCE = 1e-6
 
-NUMBER_TEXT = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 @dataclass
@@ -309,7 +309,7 @@ def noise_shares(text, top="xdut.xfilter."):
         name = name.strip()
         if not equals or not name.startswith("onoise_total"):
             continue
-        if not NUMBER_TEXT.fullmatch(value.strip()):
+        if not NUMBER.fullmatch(value.strip()):
             raise MeasureError(f"unreadable noise line {line.strip()!r}")
         figure = float(value)
         if name == "onoise_total":

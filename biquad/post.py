@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from biquad import MeasureError, measure
-from biquad.wrdata import read_transfer, read_transient
+from biquad.wrdata import read_text, read_transfer, read_transient
 
 STATES = ("q5lo", "q5hi")
 LOOPS = ("cc1", "cc2", "cc3", "refbuf", "outbuf")
@@ -114,11 +114,7 @@ def loops(folder):
 def noise(folder):
     path = folder / "noise_parts.txt"
     with reading(path):
-        try:
-            text = path.read_text(encoding="ascii")
-        except (OSError, UnicodeDecodeError) as error:
-            raise MeasureError(f"unreadable ({error})") from None
-        total, shares = measure.noise_shares(text)
+        total, shares = measure.noise_shares(read_text(path))
     return {f"share_{block}_uvrms": 1e6 * value for block, value in sorted(shares.items())}
 
 

@@ -7,13 +7,17 @@ from biquad import MeasureError
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
-def read_table(path, scale, columns):
+def read_text(path):
     try:
-        text = path.read_text(encoding="ascii")
+        return path.read_text(encoding="ascii")
     except FileNotFoundError:
         raise MeasureError("missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"unreadable ({error})") from None
+
+
+def read_table(path, scale, columns):
+    text = read_text(path)
 
     # wrdata ends every line with a newline, so a file without one was cut mid-line
     if not text.endswith("\n"):
