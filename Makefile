@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 CORNERS := tt slow fast
-BLOCKS := bias core_switch ddcc_dc ddcc_beta ddcc_ac ddcc_loop ddcc_noise buffer_dc buffer_zout buffer_loop buffer_noise
+BLOCKS := bias core_switch ddcc_dc ddcc_beta ddcc_ac ddcc_loop w0loop ddcc_noise buffer_dc buffer_zout buffer_loop buffer_noise
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

@@ -296,12 +296,48 @@ def phase_margin(frequency, loop_gain):
 GENERATORS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf)$")
 
 
-def noise_shares(text, top="xdut.xfilter."):
-    """Integrated output noise of each block, from ngspice's noise2 vectors of every device.
+CONVEYOR_CLASSES = {
+    "sinks": ("xsx", "xsz"),
+    "drivers": ("xdx", "xdz"),
+    "cascodes": ("xcx", "xcz", "xkx", "xkz"),
+    "boosters": ("xbx", "xnx", "xox", "xlx", "xbz", "xnz", "xoz", "xlz"),
+    "mirrors": ("xma", "xmb", "xca", "xcb"),
+    "tails": ("xta1", "xta2", "xtb1", "xtb2"),
+    "pairs": ("xa1", "xa2", "xb1", "xb2"),
+    "degeneration": ("xra", "xrb", "xsdx", "xsdz"),
+    "miller_follower": ("xfx", "xsf"),
+    "local_bias": ("xqr", "xqp", "xqn", "xqs", "xrn", "xqd"),
+}
+CLASS_OF = {device: name for name, devices in CONVEYOR_CLASSES.items() for device in devices}
+CONVEYORS = {("xcc1", "xconveyor"), ("xcc3", "xconveyor"), ("xcore", "xcc2")}
 
-    Returns the total and a map of block name to its share (root of the sum of squares). Devices
-    directly in the filter top (R1 and R2) count as "top", the testbench's own resistors as
-    "bench". The shares must add up to the total, so a device that was missed fails.
+
+def block_of(inner):
+    """The filter block of a device, from its instance path below the filter top."""
+    return inner[0].removeprefix("x") if len(inner) > 2 else "top"
+
+
+def class_of(inner):
+    """The device class of a conveyor device; the other blocks keep their own group."""
+    if tuple(inner[:2]) in CONVEYORS:
+        device = inner[2]
+        if device not in CLASS_OF:
+            raise MeasureError(f"conveyor device {device} has no class")
+        return CLASS_OF[device]
+    if inner[0] in ("xrefbuf", "xoutbuf"):
+        return "buffers"
+    if inner[0] == "xbias":
+        return "bias"
+    return "passives_and_switch"
+
+
+def noise_shares(text, top="xdut.xfilter.", group=block_of):
+    """Integrated output noise of each group of devices, from ngspice's noise2 vectors.
+
+    Returns the total and a map of group name to its share (root of the sum of squares). The
+    group is block_of (devices directly in the filter top, R1 and R2, count as "top") or class_of;
+    the testbench's own resistors are "bench". The shares must add up to the total, so a device
+    that was missed fails.
     """
     total, shares = None, {}
     for line in text.splitlines():
@@ -321,12 +357,8 @@ def noise_shares(text, top="xdut.xfilter."):
             path = name.split(".", 2)[-1]
         else:
             path = name.split("_", 2)[-1].split(".", 1)[-1]
-        if top in path:
-            inner = path.split(top, 1)[1].split(".")
-            block = inner[0].removeprefix("x") if len(inner) > 2 else "top"
-        else:
-            block = "bench"
-        shares[block] = shares.get(block, 0.0) + figure**2
+        key = group(path.split(top, 1)[1].split(".")) if top in path else "bench"
+        shares[key] = shares.get(key, 0.0) + figure**2
     if total is None:
         raise MeasureError("no onoise_total")
     if not shares:
@@ -334,4 +366,4 @@ def noise_shares(text, top="xdut.xfilter."):
     summed = sum(shares.values()) ** 0.5
     if abs(summed / total - 1) > 0.01:
         raise MeasureError(f"device shares add up to {summed:g}, total is {total:g}")
-    return total, {block: value**0.5 for block, value in shares.items()}
+    return total, {key: value**0.5 for key, value in shares.items()}

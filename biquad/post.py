@@ -114,8 +114,12 @@ def loops(folder):
 def noise(folder):
     path = folder / "noise_parts.txt"
     with reading(path):
-        total, shares = measure.noise_shares(read_text(path))
-    return {f"share_{block}_uvrms": 1e6 * value for block, value in sorted(shares.items())}
+        text = read_text(path)
+        total, blocks = measure.noise_shares(text)
+        total, classes = measure.noise_shares(text, group=measure.class_of)
+    figures = {f"share_{block}_uvrms": 1e6 * value for block, value in sorted(blocks.items())}
+    figures.update({f"class_{name}_uvrms": 1e6 * value for name, value in sorted(classes.items())})
+    return figures
 
 
 BENCHES = {"lp": lp, "noise": noise, "bp": bp, "notch": notch, "thd": thd, "modes": modes, "loops": loops}

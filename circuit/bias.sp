@@ -1,5 +1,5 @@
 * bias distribution, fed 10 uA at ibias
-.subckt bias ibias vbn vbnc vbp vbpc vdd vss
+.subckt bias ibias vbn vbp vbpc vdd vss
 
 * nmos reference, 10 uA
 xn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -11,10 +11,6 @@ xc0 vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * pmos reference, 10 uA pulled by a vbn copy
 xn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* nmos cascode gate
-xp2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos cascode gate
 xn3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,7 +1,6 @@
 * two-stage miller amplifier, used as a unity follower
-.subckt buffer inp inn out vbn vbp vdd vss
+.subckt buffer inp inn out vbn vdd vss
 
-* vbp is not used here and stays only for the port order
 * input pair and tail
 * As the output buffer, inp sits on vz with about 20 kohm behind it. The pair is kept small because
 * its gate capacitance lets the moving tail pull inp along, which costs loop phase at the crossover.

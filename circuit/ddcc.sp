@@ -1,5 +1,5 @@
 * differential difference current conveyor, x = y1 - y2 + y3, z copies the x current
-.subckt ddcc y1 y2 y3 x xs z vbn vbnc vbp vbpc vdd vss
+.subckt ddcc y1 y2 y3 x xs z vbn vbp vbpc vdd vss
 
 * pair a, split tail
 xa1 a y1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate, x load sets margin
@@ -16,14 +16,14 @@ xtb1 sb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58
 xtb2 sb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xta1
 
 * wide-swing cascoded mirror, gates on the cascode drain of the b side
-xmb mb b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua, vsg high enough to leave xcb 0.2 v at fast
+xmb mb b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua, 2 um long to lower its gm and noise
 xcb b vbpc mb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ density of the vbpc reference, xmb near 0.2 v
-xma ma b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmb
+xma ma b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmb
 xca a vbpc ma vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xcb
 
 * local cascode gates
 * dx settles at vgb + vsg(xbx), so the drivers and their degeneration see the drop on xqr, because xqp runs at the density of xbx.
-* vbnc is left unused, the nmos cascodes sit on vbnl to give the long sinks about 0.2 v above vdsat.
+* the nmos cascodes sit on vbnl, which gives the long sinks about 0.2 v above vdsat.
 xqr vdd rs vss sky130_fd_pr__res_high_po w=1 l=240 $ about 84k, 0.36 v, the drivers keep 0.29 v at slow under their degeneration
 xqp vgb vgb rs vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of xbx
 xqn vgb vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4.7 ua
@@ -35,11 +35,11 @@ xfn vbnl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, holds vbnl again
 * x stage
 * both drivers are degenerated, because a few mv of threshold mismatch otherwise moves the z driver's gm, and with it the copy gain, by several percent.
 * the sinks are lvt on the regular-vt vbn, which nearly halves their gm/id and their thermal noise.
-* the class-a current then moves with the split between the flavours, from 21 ua at fast to 29 ua at slow.
+* the class-a current then moves with the split between the flavours, from 26 ua at fast to 36 ua at slow.
 xsdx vdd sx vss sky130_fd_pr__res_high_po w=2 l=12 $ about 2.4k at slow, gm rs near 0.7, wide for matching
 xdx dx a sx vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ narrow, its vsg keeps xca saturated at fast
 xcx x gx dx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small gate, keeps the booster fast
-xsx nx vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ 24 ua class-a, long for flicker
+xsx nx vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 30 ua class-a for the halved x resistors, long for flicker
 xkx x vbnl nx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt, room for z down to 0.6 v
 
 * x booster
@@ -57,7 +57,7 @@ xgx gx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 ff, booster crossover 
 xsdz vdd sz vss sky130_fd_pr__res_high_po w=2 l=12 $ copy of xsdx
 xdz dz a sz vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xdx
 xcz z gz dz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xcx
-xsz nz vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58 $ copy of xsx
+xsz nz vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ copy of xsx
 xkz z vbnl nz vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xkx
 
 * z booster
@@ -72,13 +72,15 @@ xgz gz vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ copy of xgx
 * the follower runs at 19 ua since its pole at gm/cc otherwise peaks the loop gain near 300 mhz.
 xfx vdd x fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate on x, short for speed
 xsf fb vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua
-xcc a fb sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 ff, 48 deg at fast under the lightest x load
+xcc a fb sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ about 225 ff, 50 deg at fast under the lightest x load
 
 * a small direct capacitor keeps the compensation above the follower pole, at about 0.5 deg of copy lead with 141k
 xcd a x sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+.ends ddcc
 
-* wire capacitance, estimates
-ca a vss 5f
+* cc1, cc3 and the block testbenches: the conveyor with estimated port wiring
+.subckt ddcc_wired y1 y2 y3 x xs z vbn vbp vbpc vdd vss
+xconveyor y1 y2 y3 x xs z vbn vbp vbpc vdd vss ddcc
 cx x vss 10f
 cz z vss 10f
-.ends ddcc
+.ends ddcc_wired

@@ -1,7 +1,7 @@
 import pytest
 
 from biquad import MeasureError
-from biquad.measure import noise_shares
+from biquad.measure import class_of, noise_shares
 from biquad.post import measure_bench
 
 # three devices of 3, 4 and 12 uV make 13 uV in all
@@ -45,3 +45,26 @@ def test_bench(tmp_path):
     assert figures["share_bench_uvrms"] == pytest.approx(12.0)
     with pytest.raises(MeasureError, match="noise_parts.txt"):
         measure_bench("noise", tmp_path / "missing")
+
+
+# a sink and a tail of cc1, a mirror device of cc2 in the core, a core resistor: 3, 4, 12 and 5 uV
+CLASSED = """\
+onoise_total = 1.4e-05
+onoise_total.m.xdut.xfilter.xcc1.xconveyor.xsz.msky130_fd_pr__nfet_01v8_lvt = 3.0e-06
+onoise_total.m.xdut.xfilter.xcc1.xconveyor.xta1.msky130_fd_pr__nfet_01v8 = 4.0e-06
+onoise_total.m.xdut.xfilter.xcore.xcc2.xma.msky130_fd_pr__pfet_01v8_lvt = 12.0e-06
+onoise_total_r.xdut.xfilter.xcore.xr4a.rbody = 5.0e-06
+"""
+
+
+def test_shares_by_device_class():
+    total, shares = noise_shares(CLASSED, group=class_of)
+    assert total == pytest.approx(14e-6)
+    assert shares == pytest.approx({"sinks": 3e-6, "tails": 4e-6, "mirrors": 12e-6, "passives_and_switch": 5e-6})
+    total, blocks = noise_shares(CLASSED)
+    assert blocks == pytest.approx({"cc1": 5e-6, "core": 13e-6})
+
+
+def test_unknown_conveyor_device_fails():
+    with pytest.raises(MeasureError, match="no class"):
+        noise_shares(CLASSED.replace("xconveyor.xsz", "xconveyor.xnew"), group=class_of)

@@ -6,11 +6,11 @@ ddcc block: y-to-z phase at 1 MHz under three x loads, x bandwidth, z output res
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 bias
 
 vref ref 0 {vcm}
 vy1 y1 0 dc {vcm} ac 1
-xdut y1 ref ref x x z vbn vbnc vbp vbpc vdd 0 ddcc
+xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc_wired
 rload x ref 11.85k
 vz z 0 dc {vcm} ac 0
 

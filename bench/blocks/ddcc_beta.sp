@@ -6,12 +6,12 @@ ddcc block: current gain from x to z, z at x or held at 0.9 v
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 bias
 
 * x follows y1; z is held at the same voltage
 vref ref 0 {vcm}
 vy1 y1 0 0.9
-xdut y1 ref ref x x z vbn vbnc vbp vbpc vdd 0 ddcc
+xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc_wired
 vx x xload 0
 rload xload far 11.85k
 vstep step 0 0

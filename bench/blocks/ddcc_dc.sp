@@ -6,7 +6,7 @@ ddcc block: x error over the differential input, supply current
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 bias
 
 * the conveyor has its own supply branch
 vsupply vdd supply 0
@@ -15,7 +15,7 @@ vcommon common 0 0.75
 vdiff diff 0 0
 by1 y1 0 v=v(common)+v(diff)/2
 by2 y2 0 v=v(common)-v(diff)/2
-xdut y1 y2 ref x x z vbn vbnc vbp vbpc supply 0 ddcc
+xdut y1 y2 ref x x z vbn vbp vbpc supply 0 ddcc_wired
 rload x ref 11.85k
 vz z 0 {vcm}
 

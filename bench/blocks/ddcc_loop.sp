@@ -6,10 +6,10 @@ ddcc block: follower loop gain, broken at xs, three x loads
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 bias
 
 vref ref 0 {vcm}
-xdut ref ref ref x xs z vbn vbnc vbp vbpc vdd 0 ddcc
+xdut ref ref ref x xs z vbn vbp vbpc vdd 0 ddcc_wired
 vinj xs x dc 0 ac 1 pulse(0 0.05 0.5u 5n 5n 1u 10u)
 rload x ref 11.85k
 cload x 0 50f

@@ -6,12 +6,12 @@ ddcc block: input-referred noise from y1 to x
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 bias
 
 * the bias block is fed a quiet 10 ua, its own noise counts
 vref ref 0 {vcm}
 vy1 y1 0 dc {vcm} ac 1
-xdut y1 ref ref x x z vbn vbnc vbp vbpc vdd 0 ddcc
+xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc_wired
 rload x ref 11.85k
 vz z 0 {vcm}
 

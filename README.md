@@ -18,7 +18,7 @@ a buffered copy of the 0.9 V common mode.
               └─┬─────┬─┘               └─┬────────┬─┘               └─┬────────┬─┘
                R1     C1 (v1)            R2        C2 (v2)            R3        R4
                vref   vss                vref      vss                vref      vref
- vcm ──► buffer ──► vref        ibias ──► bias ──► vbn vbnc vbp vbpc (every block)
+ vcm ──► buffer ──► vref        ibias ──► bias ──► vbn vbp vbpc (every block)
 ```
 
 f0 = sqrt(G1 G2 / (C1 C2)) / 2 pi and Q = (R3 / R4) sqrt(C2 R2 / (C1 R1)), with C1 = C2 = 10 pF and
