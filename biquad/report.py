@@ -47,10 +47,32 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
-def table(specs, values, pending, config="biquad"):
+def drawn_cells(config):
+    """Cells that a configuration simulates from their extracted layout."""
+    return [cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")]
+
+
+def source_text(netlist, drawn):
+    """The netlist kind that signoff reports, naming the cells simulated from their layout."""
+    if drawn and netlist == "schematic":
+        return f"schematic, {' and '.join(drawn)} extracted"
+    return netlist
+
+
+def margin(spec, value):
+    """Distance from the nearer limit in the row's unit, positive while the row is met."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    return min(distances)
+
+
+def table(specs, values, pending, config="biquad", drawn=()):
     lines = [
-        "| Row | Limit | Worst | Unit | Corner | Source | Status |",
-        "|---|---|---|---|---|---|---|",
+        "| Row | Limit | Worst | Margin | Unit | Corner | Source | Status |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for spec in specs:
         name = spec["name"]
@@ -58,7 +80,7 @@ def table(specs, values, pending, config="biquad"):
         open_reason = pending.get(f"{config}:spec:{name}")
         if not found:
             status = "not measured" + (f" (pending: {open_reason})" if open_reason else "")
-            lines.append(f"| {name} | {limit_text(spec)} | | {spec.get('unit', '')} | | | {status} |")
+            lines.append(f"| {name} | {limit_text(spec)} | | | {spec.get('unit', '')} | | | {status} |")
             continue
         where = worst_corner({key: entry[0] for key, entry in found.items()}, spec.get("min"), spec.get("max"))
         value, unit, netlist = found[where]
@@ -68,13 +90,17 @@ def table(specs, values, pending, config="biquad"):
             status += " (stretch)"
         elif not met and open_reason:
             status += " (pending)"
-        lines.append(f"| {name} | {limit_text(spec)} | {value:.4g} | {unit} | {where} | {netlist} | {status} |")
+        lines.append(
+            f"| {name} | {limit_text(spec)} | {value:.4g} | {margin(spec, value):+.3g} | {unit} | {where} "
+            f"| {source_text(netlist, drawn)} | {status} |"
+        )
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m biquad.report", description=__doc__)
     parser.add_argument("--limits", default="signoff/biquad.limits.toml")
+    parser.add_argument("--config", default="signoff/biquad.toml")
     parser.add_argument("--values", default="build/signoff/biquad/spec/values.csv")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
@@ -82,7 +108,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     specs = tomllib.loads(Path(args.limits).read_text())["spec"]
-    text = "\n\n".join([args.run, table(specs, read_values(args.values), read_pending(args.pending))])
+    text = "\n\n".join([args.run, table(specs, read_values(args.values), read_pending(args.pending), drawn=drawn_cells(args.config))])
     readme = Path(args.readme).read_text()
     pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
     if not pattern.search(readme):

@@ -12,8 +12,8 @@ xrefbuf vcm vrefs vref vbn vdd vss buffer
 xcc1 v2 vin1 vref x1 xs1 v1 vbn vbp vbpc vdd vss ddcc_wired
 
 * r1, two units, twice r2
-xr1a x1 r1n1 vss sky130_fd_pr__res_high_po w=1 l=16.64
-xr1b r1n1 vref vss sky130_fd_pr__res_high_po w=1 l=16.64
+xr1a x1 r1n1 vss sky130_fd_pr__res_high_po w=1 l=16.49
+xr1b r1n1 vref vss sky130_fd_pr__res_high_po w=1 l=16.49
 
 * c1, ten 2 pF units, top plate on v1
 xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -31,7 +31,7 @@ xc1j v1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcore vin2 v1 vz x2 xs2 v2 vbn vbp vbpc vdd vss x3 vz vref q5 core
 
 * r2, one unit; sets f0 with r1
-xr2 x2 vref vss sky130_fd_pr__res_high_po w=1 l=16.64
+xr2 x2 vref vss sky130_fd_pr__res_high_po w=1 l=16.49
 
 * cc3: x = vin3 - v2, z into r4
 xcc3 vin3 v2 vref x3 xs3 vz vbn vbp vbpc vdd vss ddcc_wired

@@ -20,13 +20,16 @@ xc2j z c2n sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * c2's bottom plate returns through a triode device biased from a strongly inverted replica. Its
 * on-resistance then spreads over the corners as the followers' lag does, which a resistor cannot
 * (w0loop bench). It carries no dc current, so its vds stays near zero and its gate needs no bootstrap.
-xlead c2n vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=7.45 l=1 ad=2.16 as=2.16 pd=15.48 ps=15.48 $ about 0.8k at tt, 5.5 deg of lead at f0
+xlead c2n vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ about 1k at tt, 7 deg of lead at f0
 xleadd vlg vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long and narrow, strong inversion tracks the lag best
-xleadp vlg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4.8 ua
+xleadp vlg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 4 ua, long so that the supply does not move it
 
-* r4, two 5 k units
+* r4, two 5 k units, returned through a closed copy of the q5 switch, so that r4 carries the same
+* on-resistance as r3 with q5 low (up to 0.2k at slow) and the lowpass gain stays at 1
 xr4a rz r4n1 vss sky130_fd_pr__res_high_po w=1 l=14.2
-xr4b r4n1 vref vss sky130_fd_pr__res_high_po w=1 l=14.2
+xr4b r4n1 r4t vss sky130_fd_pr__res_high_po w=1 l=14.2
+xtg4n r4t vdd vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtg4p r4t vss vref vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * r3a, two units, equal to r4
 xr3a1 r3 r3n1 vss sky130_fd_pr__res_high_po w=1 l=14.2
@@ -58,15 +61,11 @@ xtgp r3m q5 vref vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd
 
 * lag across r4 with q5 high, switched in by q5; it cancels the lead that r3b and the gate's
 * capacitance give the q loop in that state, and it floats with q5 low
-xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xc4sw c4n q5b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * q5 inverter
 xinvp q5b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn q5b q5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates, removed once the core is drawn
-cwz z vss 20f
-cwrz rz vss 20f
-cwr3 r3 vss 10f
 .ends core

@@ -72,7 +72,7 @@ xgz gz vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ copy of xgx
 * the follower runs at 19 ua since its pole at gm/cc otherwise peaks the loop gain near 300 mhz.
 xfx vdd x fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate on x, short for speed
 xsf fb vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua
-xcc a fb sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ about 225 ff, 50 deg at fast under the lightest x load
+xcc a fb sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ about 265 ff, 52 deg at fast under the lightest x load with the core extracted
 
 * a small direct capacitor keeps the compensation above the follower pole, at about 0.5 deg of copy lead with 141k
 xcd a x sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25

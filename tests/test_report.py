@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from biquad.report import read_values, table
+from biquad.report import drawn_cells, read_values, table
 
 CASES = Path(__file__).parent / "cases"
 SPECS = [
@@ -20,11 +20,11 @@ def rows(text):
 
 def test_worst_corner_each_row():
     found = rows(table(SPECS, read_values(CASES / "values_two_orders.csv"), {"biquad:spec:stability": "margin short"}))
-    assert found["bp_q"][2:5] == ["4.5", "", "slow"]
-    assert found["thd"][2:5] == ["-47", "dBc", "slow"]
-    assert found["stability"][4] == "fast"
-    assert found["stability"][6].startswith("missed (pending)")
-    assert found["model_f0"][6].startswith("not measured")
+    assert found["bp_q"][2:6] == ["4.5", "+0.1", "", "slow"]
+    assert found["thd"][2:6] == ["-47", "+1", "dBc", "slow"]
+    assert found["stability"][5] == "fast"
+    assert found["stability"][7].startswith("missed (pending)")
+    assert found["model_f0"][7].startswith("not measured")
 
 
 def test_worst_corner_in_the_other_order(tmp_path):
@@ -32,7 +32,7 @@ def test_worst_corner_in_the_other_order(tmp_path):
     swapped = text.replace("thd,slow,-47.0", "thd,slow,-52.0").replace("thd,fast,-52.0", "thd,fast,-47.0")
     (tmp_path / "values.csv").write_text(swapped)
     found = rows(table(SPECS, read_values(tmp_path / "values.csv"), {}))
-    assert found["thd"][4] == "fast"
+    assert found["thd"][5] == "fast"
 
 
 def test_garbled_values_fail(tmp_path):
@@ -42,3 +42,12 @@ def test_garbled_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value\nthd,tt,-47\n")
     with pytest.raises(ValueError, match="columns"):
         read_values(tmp_path / "values.csv")
+
+
+def test_drawn_cells_named_as_extracted(tmp_path):
+    config = tmp_path / "filter.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "build/layout/core.gds"\n\n[[cell]]\nname = "ddcc"\n')
+    assert drawn_cells(config) == ["core"]
+    found = rows(table(SPECS, read_values(CASES / "values_two_orders.csv"), {}, drawn=drawn_cells(config)))
+    assert found["bp_q"][6] == "schematic, core extracted"
+    assert rows(table(SPECS, read_values(CASES / "values_two_orders.csv"), {}))["bp_q"][6] == "schematic"

@@ -9,6 +9,6 @@ feedback at the lowest frequency rejected a working loop (phase 108 degrees at 1
 Cause: below the follower's crossover the filter's integrators and its pole pair are part of the
 return path. At DC they null the X current, so T starts near 0 and its phase follows the filter.
 
-Fix: the margin is read at the highest frequency where |T| falls through 1, from the phase wrapped to
+Fix: the margin is read at the highest frequency where the magnitude of T falls through 1, from the phase wrapped to
 +-180 degrees, and a loop whose phase leads at that crossover is rejected as positive feedback. The
 filter's own pole pair is judged by the response benches.

@@ -11,8 +11,9 @@ state) put the pole pair on the null in both q5 states at tt, and was taken out 
 Cause: a capacitor that large raises G3 above f0. The direct path from vin3 through CC3 to vz gained
 4 dB at 5 f0, so the highpass, notch and allpass modes failed at every corner.
 
-Fix: most of the lead now comes from the resistors in series with C2, whose lead grows with frequency
-and is shared with the w0 loop. Only the difference between the two loops is trimmed across R3a, with
-115 fF and 19 kOhm, too small to move G3 at 5 f0. With q5 high a 0.76 pF capacitor across R4, switched
-in by q5, cancels the lead that R3b and the gate's capacitance give the Q loop in that state. The
-modes hold at every corner, and with q5 low the notch is 34 to 47 dB deep.
+Fix: most of the lead now comes from C2's lead device (notch residue note), whose lead grows with
+frequency and is shared with the w0 loop. Only the difference between the two loops is trimmed across
+R3a, with about 0.24 pF and 9.5 kOhm, too small to move G3 at 5 f0. With q5 high a capacitor of about
+0.5 pF across R4, switched in by q5, cancels the lead that R3b and the gate's capacitance give the Q
+loop in that state. Its size puts the q5-high pole pair within 0.1% of the null at every corner. The
+modes hold at every corner.
