@@ -11,7 +11,7 @@ vq5 q5 0 {vdd}
 * cc2 idles as a follower of vcm, x loaded by r2 as in the filter
 vy y 0 {vcm}
 xcore y y y x x z vbn vbp vbpc vdd 0 r3 rz vref q5 core
-xr2 x vref 0 sky130_fd_pr__res_high_po w=1 l=16.64
+xr2 x vref 0 sky130_fd_pr__res_high_po w=1 l=16.49
 vz z 0 {vcm}
 
 * 10 mV across each string, through the open switch
