@@ -15,7 +15,6 @@ HALF_POWER_DB = 10 * np.log10(2)
 SPAN_TOLERANCE = 1e-6
 
 
-
 @dataclass
 class LowpassFit:
     f0: float

@@ -203,7 +203,7 @@ def magic(lines, script):
     path.write_text("\n".join(lines + ['puts "LAYOUT DONE"', "quit -noprompt"]) + "\n")
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(path)],
                          cwd=CELLS, capture_output=True, text=True, env=environment)
-    (BUILD / script).with_suffix(".log").write_text(run.stdout + run.stderr)
+    path.with_suffix(".log").write_text(run.stdout + run.stderr)
     if "LAYOUT DONE" not in run.stdout or re.search(r"^Error", run.stdout + run.stderr, re.M):
         sys.exit(f"layout: magic failed on {script}; see {path.with_suffix('.log')}")
 
