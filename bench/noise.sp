@@ -6,11 +6,16 @@ lowpass output noise, 1 khz to 1 mhz
 xdut vin1 vin2 vin3 vout vcm q5 ibias vdd 0 biquad
 
 .control
-* the last number keeps each device's integrated share in noise2
-noise v(vout) vs1 dec 50 1k 1meg 1000
+* a summary at every point keeps each device's spectrum in noise1 and its integrated share in noise2
+noise v(vout) vs1 dec 50 1k 1meg 1
 setplot noise2
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms
 print all > noise_parts.txt
+
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+wrdata noise_density.txt all
 .endc
 .end

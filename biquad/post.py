@@ -8,10 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from biquad import MeasureError, measure
-from biquad.wrdata import read_text, read_transfer, read_transient
+from biquad.wrdata import NUMBER, read_text, read_transfer, read_transient
 
 STATES = ("q5lo", "q5hi")
 LOOPS = ("cc1", "cc2", "cc3", "refbuf", "outbuf")
+
+# the lowpass limit at 0.3 Vpp, reused as the bandpass criterion
+RANGE_THD_DBC = -46
+RANGE_SETTLE_PERIODS = 20
+RANGE_PERIODS = 8
 
 
 @contextmanager
@@ -71,6 +76,48 @@ def thd(folder):
         return {"thd_dbc": measure.thd(amplitudes), "fundamental_v": amplitudes[0]}
 
 
+def range_setup(path):
+    with reading(path):
+        lines = [line.split() for line in read_text(path).splitlines()]
+        if [words[:1] for words in lines] != [["f0"], ["levels"]] or len(lines[0]) != 2:
+            raise MeasureError("needs an f0 line and a levels line")
+        if not NUMBER.fullmatch(lines[0][1]) or not all(word.isdigit() for word in lines[1][1:]):
+            raise MeasureError("holds a field that is not a number")
+        f0, levels = float(lines[0][1]), [int(word) for word in lines[1][1:]]
+        if not f0 > 0 or not levels or levels != sorted(set(levels)):
+            raise MeasureError("needs a positive f0 and rising levels")
+    return f0, levels
+
+
+def bp_range(folder):
+    f0, levels = range_setup(folder / "bp_range.txt")
+    figures = {"f0_mhz": f0 / 1e6}
+    distortion = {}
+    for level in levels:
+        path = folder / f"bp_range_{level}.txt"
+        with reading(path):
+            time, vectors = read_transient(path)
+            span = (RANGE_SETTLE_PERIODS + RANGE_PERIODS) / f0
+            if time[-1] - time[0] < span * (1 - measure.SPAN_TOLERANCE):
+                raise MeasureError(f"record is {1e6 * (time[-1] - time[0]):g} us, needs {1e6 * span:g} us to settle")
+            amplitudes = measure.harmonics(time, vectors[:, 0], fundamental=f0, periods=RANGE_PERIODS)
+            distortion[level] = measure.thd(amplitudes)
+        figures[f"thd_{level}mvpp_dbc"] = distortion[level]
+        figures[f"fundamental_{level}mvpp_v"] = float(amplitudes[0])
+
+    # the range ends below the first level that misses, so a level above a miss never counts
+    if distortion[levels[0]] > RANGE_THD_DBC:
+        listing = ", ".join(f"{level} mVpp {distortion[level]:.1f} dBc" for level in levels)
+        raise MeasureError(f"THD exceeds {RANGE_THD_DBC} dBc at the smallest level ({listing})")
+    held = levels[0]
+    for level in levels:
+        if distortion[level] > RANGE_THD_DBC:
+            break
+        held = level
+    figures["range_mvpp"] = held
+    return figures
+
+
 def modes(folder):
     responses = {}
     for mode in measure.MODES:
@@ -122,7 +169,16 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"lp": lp, "noise": noise, "bp": bp, "notch": notch, "thd": thd, "modes": modes, "loops": loops}
+BENCHES = {
+    "lp": lp,
+    "noise": noise,
+    "bp": bp,
+    "notch": notch,
+    "thd": thd,
+    "bp_range": bp_range,
+    "modes": modes,
+    "loops": loops,
+}
 
 
 def measure_bench(bench, folder):

@@ -97,6 +97,16 @@ def table(specs, values, pending, config="biquad", drawn=()):
     return "\n".join(lines)
 
 
+def replace_marked(path, start, end, text):
+    """Put text between the marker lines start and end of a document; False if a marker is missing."""
+    document = Path(path).read_text()
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(document):
+        return False
+    Path(path).write_text(pattern.sub(lambda match: f"{start}\n{text}\n{end}", document))
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m biquad.report", description=__doc__)
     parser.add_argument("--limits", default="signoff/biquad.limits.toml")
@@ -109,12 +119,9 @@ def main(argv=None):
 
     specs = tomllib.loads(Path(args.limits).read_text())["spec"]
     text = "\n\n".join([args.run, table(specs, read_values(args.values), read_pending(args.pending), drawn=drawn_cells(args.config))])
-    readme = Path(args.readme).read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(readme):
+    if not replace_marked(args.readme, START, END, text):
         print(f"{args.readme} has no results markers", file=sys.stderr)
         return 1
-    Path(args.readme).write_text(pattern.sub(lambda match: f"{START}\n{text}\n{END}", readme))
     return 0
 
 

@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from biquad import MeasureError, measure, model
+from biquad import yield_estimate as estimate
+
+IDEAL = {
+    "a1": 1.0, "a2": 1.0, "a3": 1.0, "beta": 1.0, "rx": 1e-3, "lx": 0.0, "cx": 0.0,
+    "go": 0.0, "cz": 0.0, "fp": 1e15, "cy1": 0.0, "cy2": 0.0, "cy3": 0.0,
+}
+VALUES = {
+    "r1_kohm": 11.8, "r2_kohm": 5.9, "r3a_kohm": 10.0, "r3b_kohm": 60.7, "r4_kohm": 10.0,
+    "c1_pf": 20.0, "c2_pf": 20.0, "c4_pf": 0.0, "lead_ohm": 0.0, "rca_kohm": 1e9, "ca_pf": 1e-18,
+}
+
+
+def conveyor(**changes):
+    values = {**IDEAL, **changes}
+    return {key: np.array([[values[key]]]) for key in estimate.FIELDS}
+
+
+def passives(**changes):
+    values = {**VALUES, **changes}
+    return np.array([[values[name] for name in model.PASSIVES]])
+
+
+def ideal_f0(values=VALUES):
+    product = values["r1_kohm"] * values["r2_kohm"] * 1e6 * values["c1_pf"] * values["c2_pf"] * 1e-24
+    return 1 / (2 * np.pi * np.sqrt(product))
+
+
+def test_ideal_lowpass_has_the_paper_f0_q_and_gain():
+    h = estimate.response(estimate.LP_FREQUENCY, conveyor(), conveyor(), conveyor(), passives(), "lp")[0]
+    fit = measure.fit_lowpass(estimate.LP_FREQUENCY, h)
+    assert fit.f0 == pytest.approx(ideal_f0(), rel=1e-4)
+    assert fit.q == pytest.approx(np.sqrt(5.9 / 11.8), rel=1e-4)
+    assert h[0].real == pytest.approx(-1.0, rel=1e-4)
+
+
+def test_ideal_bandpass_q_follows_r3_over_r4():
+    h = estimate.response(estimate.BP_FREQUENCY, conveyor(), conveyor(), conveyor(), passives(), "bp")[0]
+    q = measure.bandpass(estimate.BP_FREQUENCY, h).q
+    assert q == pytest.approx(70.7 / 10.0 * np.sqrt(5.9 / 11.8), rel=2e-3)
+
+
+def test_copy_gain_moves_f0_as_its_square_root():
+    h = estimate.response(
+        estimate.LP_FREQUENCY, conveyor(beta=0.9), conveyor(beta=0.9), conveyor(), passives(), "lp"
+    )[0]
+    assert measure.fit_lowpass(estimate.LP_FREQUENCY, h).f0 == pytest.approx(0.9 * ideal_f0(), rel=1e-4)
+
+
+def test_x_resistance_adds_to_the_resistors():
+    h = estimate.response(
+        estimate.LP_FREQUENCY, conveyor(rx=200.0), conveyor(rx=200.0), conveyor(), passives(), "lp"
+    )[0]
+    shifted = ideal_f0({**VALUES, "r1_kohm": 12.0, "r2_kohm": 6.1})
+    assert measure.fit_lowpass(estimate.LP_FREQUENCY, h).f0 == pytest.approx(shifted, rel=1e-4)
+
+
+def test_draw_keeps_mean_and_covariance():
+    covariance = np.array([[4.0, 1.0], [1.0, 1.0]])
+    values = estimate.draw(np.random.default_rng(1), np.array([1.0, -2.0]), covariance, 200_000)
+    assert values.mean(axis=0) == pytest.approx([1.0, -2.0], abs=0.02)
+    assert np.cov(values, rowvar=False) == pytest.approx(covariance, abs=0.05)
+
+
+def test_held_uses_the_row_criteria():
+    samples = {
+        "lp_gain_db": np.array([0.0, 0.51, 0.0, 0.0]),
+        "lp_q": np.array([0.7071, 0.7071, 0.59, 0.7071]),
+        "bp_q": np.array([5.0, 5.0, 5.0, 5.61]),
+    }
+    lowpass, bandpass = estimate.held(samples)
+    assert lowpass.tolist() == [True, False, False, True]
+    assert bandpass.tolist() == [True, True, True, False]
+
+
+def test_read_figures_rejects_other_lines(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("cc1_a1 = 1.0001\nf0_mhz = 0.95\n")
+    assert estimate.read_figures(path) == {"cc1_a1": 1.0001, "f0_mhz": 0.95}
+    path.write_text("cc1_a1 = 1.0001\nngspice crashed\n")
+    with pytest.raises(MeasureError, match="line 2"):
+        estimate.read_figures(path)
+
+
+def test_too_few_samples_fail(tmp_path):
+    with pytest.raises(MeasureError, match="0 samples"):
+        estimate.sample_runs(tmp_path, "model_spread", "command.log")

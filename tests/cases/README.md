@@ -19,3 +19,6 @@ files still match the script.
 `values_two_orders.csv` is hand-written in the layout of the sign-off tool's `values.csv`. Its corners
 carry unequal figures, so the README table's choice of the worst corner is tested in both orders (the
 test swaps two of them).
+
+`values_datasheet.csv` is hand-written in the same layout. It holds rows at the three corners, a row at
+tt alone and the mismatch row with its sample statistic, for the key parameters table of the datasheet.
