@@ -49,6 +49,9 @@ Figures from `signoff run signoff/biquad.toml` on 2026-12-24, with the bias, CC1
 | model_f0 | at most 3 | 0.811 | +2.19 | % | slow | schematic, core extracted | met |
 <!-- end of results -->
 
+The datasheet, with the key parameters over the corners, the conveyor model, the yield estimate and
+the plots, is `doc/datasheet.md`.
+
 ## Pins
 
 | Pin | Direction | Function |
