@@ -5,7 +5,6 @@ import csv
 import io
 import sys
 import tomllib
-from contextlib import contextmanager
 from pathlib import Path
 
 import matplotlib
@@ -17,7 +16,7 @@ import numpy as np
 from matplotlib.lines import Line2D
 from PIL import Image, PngImagePlugin
 
-from biquad import MeasureError, measure
+from biquad import MeasureError, measure, prefixed
 from biquad.post import reading
 from biquad.report import drawn_cells, read_values, replace_marked, source_text
 from biquad.wrdata import read_table, read_text, read_transfer, read_transient
@@ -56,14 +55,6 @@ def corner_folder(run, bench, corner):
     return Path(run) / "spec" / bench / corner
 
 
-@contextmanager
-def at_corner(corner):
-    try:
-        yield
-    except MeasureError as error:
-        raise MeasureError(f"{corner}: {error}") from None
-
-
 def run_source(values, drawn):
     """The netlist of every row of a run, in the words of the README table."""
     netlists = {entry[2] for row in values.values() for entry in row.values()}
@@ -76,6 +67,13 @@ def figure(title):
     fig, axes = plt.subplots(figsize=SIZE, dpi=DPI, layout="constrained")
     axes.set_title(title, fontsize=9)
     return fig, axes
+
+
+def finish(fig, axes, path, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, linewidth=0.3)
+    save(fig, path)
 
 
 def save(fig, path):
@@ -101,31 +99,25 @@ def plot_modes(run, source, path):
     fig, axes = figure(f"Five modes at Q 0.707, tt, slow and fast ({source})")
     for corner in CORNERS:
         for mode, name in MODE_NAMES.items():
-            with at_corner(corner):
+            with prefixed(corner):
                 frequency, gain = magnitude(corner_folder(run, "modes", corner) / f"mode_{mode}.txt")
             axes.semilogx(frequency, gain, CORNER_STYLES[corner], color=MODE_COLORS[mode], linewidth=1)
     handles = [Line2D([], [], color=MODE_COLORS[mode], label=name) for mode, name in MODE_NAMES.items()]
     handles += [Line2D([], [], color="black", linestyle=CORNER_STYLES[corner], label=corner) for corner in CORNERS]
     axes.legend(handles=handles, fontsize=7, ncol=2, loc="lower right")
     axes.set_ylim(-80, 10)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
-    axes.grid(True, linewidth=0.3)
-    save(fig, path)
+    finish(fig, axes, path, "Frequency (Hz)", "Gain (dB)")
 
 
 def plot_bandpass(run, source, path):
     fig, axes = figure(f"Bandpass at Q 5, tt, slow and fast ({source})")
     for corner in CORNERS:
-        with at_corner(corner):
+        with prefixed(corner):
             frequency, gain = magnitude(corner_folder(run, "bp", corner) / "bp.txt")
         axes.semilogx(frequency, gain, CORNER_STYLES[corner], color=CORNER_COLORS[corner], label=corner)
     axes.legend(fontsize=8)
     axes.set_ylim(-50, 5)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
-    axes.grid(True, linewidth=0.3)
-    save(fig, path)
+    finish(fig, axes, path, "Frequency (Hz)", "Gain (dB)")
 
 
 # noise
@@ -151,10 +143,8 @@ def read_density(path):
         # each point goes through the grouping of the integrated shares, which also checks that they add up
         totals, blocks = [], {}
         for number, row in enumerate(data):
-            try:
+            with prefixed(f"at {row[0]:g} Hz"):
                 total, shares = measure.noise_shares("\n".join(f"{name} = {row[index]:.17g}" for name, index in zip(names, columns)))
-            except MeasureError as error:
-                raise MeasureError(f"at {row[0]:g} Hz: {error}") from None
             if number and set(shares) != set(blocks):
                 raise MeasureError(f"blocks change at {row[0]:g} Hz")
             totals.append(total)
@@ -174,10 +164,7 @@ def plot_noise(run, source, path):
         axes.loglog(frequency[inside], 1e9 * blocks[block][inside], linewidth=1, label=BLOCK_NAMES.get(block, block))
     axes.legend(fontsize=7, ncol=2)
     axes.set_xlim(NOISE_LOW, NOISE_HIGH)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Output noise (nV/\u221aHz)")
-    axes.grid(True, linewidth=0.3)
-    save(fig, path)
+    finish(fig, axes, path, "Frequency (Hz)", "Output noise (nV/\u221aHz)")
 
 
 # distortion
@@ -202,7 +189,7 @@ def spectrum(path):
 def plot_thd(run, source, path):
     fig, axes = figure(f"Lowpass at 0.3 Vpp, 100 kHz, tt, slow and fast ({source})")
     for corner in CORNERS:
-        with at_corner(corner):
+        with prefixed(corner):
             frequency, levels, amplitudes = spectrum(corner_folder(run, "thd", corner) / "thd.txt")
         color = CORNER_COLORS[corner]
         label = f"{corner}, THD {measure.thd(amplitudes):.1f} dBc"
@@ -213,10 +200,7 @@ def plot_thd(run, source, path):
     axes.legend(fontsize=7)
     axes.set_xlim(0, SPECTRUM_HIGH / 1e6)
     axes.set_ylim(-160, 5)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Level (dBc)")
-    axes.grid(True, linewidth=0.3)
-    save(fig, path)
+    finish(fig, axes, path, "Frequency (MHz)", "Level (dBc)")
 
 
 # yield

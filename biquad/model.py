@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from biquad import MeasureError, measure
+from biquad import MeasureError, measure, prefixed
+from biquad.post import figure_lines
 from biquad.wrdata import NUMBER, read_table, read_transfer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,10 +123,8 @@ def fit_conveyors(folder):
     sweeps = {}
     for sweep in SWEEPS:
         path = Path(folder) / f"conveyors_{sweep}.txt"
-        try:
+        with prefixed(path.name):
             sweeps[sweep] = read_sweep(path)
-        except MeasureError as error:
-            raise MeasureError(f"{path.name}: {error}") from None
 
     conveyors = {}
     for index, name in enumerate(CONVEYORS, start=1):
@@ -133,7 +132,7 @@ def fit_conveyors(folder):
             frequency, vectors = sweeps[sweep]
             return frequency, vectors[f"{quantity}{index}"]
 
-        try:
+        with prefixed(name):
             frequency, vx = column("y1", "vx")
             ix, iz = column("y1", "ix")[1], column("y1", "iz")[1]
             beta = current_gain(frequency, ix, iz)
@@ -153,8 +152,6 @@ def fit_conveyors(folder):
 
             frequency, iz = column("z", "iz")
             go, cz = z_admittance(frequency, iz)
-        except MeasureError as error:
-            raise MeasureError(f"{name}: {error}") from None
 
         conveyors[name] = Conveyor(
             a1=gains["y1"], a2=-gains["y2"], a3=gains["y3"], beta=beta, rx=rx, lx=lx, cx=cx, go=go, cz=cz, fp=fp,
@@ -283,18 +280,14 @@ def printed(text, names):
 
 def lowpass(folder):
     path = folder / "lp.txt"
-    try:
+    with prefixed(path):
         return measure.fit_lowpass(*read_transfer(path))
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
 
 
 def bandpass_q(folder):
     path = folder / "bp.txt"
-    try:
+    with prefixed(path):
         return measure.bandpass(*read_transfer(path)).q
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
 
 
 def check_osdi():
@@ -399,15 +392,12 @@ def main(argv=None):
                 figures = model_bench(
                     folder, environment["HEADER"], environment["NETLIST"], cells, float(environment["VCM"])
                 )
+        text = figure_lines(figures)
     except (MeasureError, FloatingPointError, OSError) as error:
         print(f"biquad.model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"biquad.model: {name} is not finite", file=sys.stderr)
-            return 1
-    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    print(text)
     return 0
 
 

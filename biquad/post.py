@@ -2,12 +2,11 @@ import argparse
 import math
 import os
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from biquad import MeasureError, measure
+from biquad import MeasureError, measure, prefixed
 from biquad.wrdata import NUMBER, read_text, read_transfer, read_transient
 
 STATES = ("q5lo", "q5hi")
@@ -19,12 +18,8 @@ RANGE_SETTLE_PERIODS = 20
 RANGE_PERIODS = 8
 
 
-@contextmanager
 def reading(path):
-    try:
-        yield
-    except MeasureError as error:
-        raise MeasureError(f"{path.name}: {error}") from None
+    return prefixed(path.name)
 
 
 def lowpass_file(path):
@@ -187,9 +182,6 @@ def measure_bench(bench, folder):
             figures = BENCHES[bench](Path(folder))
         except (FloatingPointError, np.linalg.LinAlgError) as error:
             raise MeasureError(f"numerical failure ({error})") from None
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
     return figures
 
 
@@ -197,6 +189,14 @@ def show(value):
     if isinstance(value, int):
         return str(value)
     return f"{value:.6g}"
+
+
+def figure_lines(figures):
+    """The figures as a bench prints them; every one must be finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return "\n".join(f"{name} = {show(value)}" for name, value in figures.items())
 
 
 def main(argv=None):
@@ -213,13 +213,13 @@ def main(argv=None):
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
 
     try:
-        figures = measure_bench(args.bench, folder)
+        text = figure_lines(measure_bench(args.bench, folder))
     except MeasureError as error:
         print(f"biquad.post {args.bench}: {error}", file=sys.stderr)
         return 1
 
     # print nothing until every figure exists, to avoid a partial result
-    print("\n".join(f"{name} = {show(value)}" for name, value in figures.items()))
+    print(text)
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biquad import MeasureError, measure, model
+from biquad import MeasureError, measure, model, prefixed
 from biquad.wrdata import NUMBER
 
 SEED = 7
@@ -159,10 +159,8 @@ def estimate(spreads, passives, nominal, count=SAMPLES, seed=SEED):
         for mode, frequency, cc3 in (("lp", LP_FREQUENCY, "cc3"), ("bp", BP_FREQUENCY, "cc3hi")):
             h = response(frequency, cc1, cc2, columns(draws[cc3][part]), values[part], mode)
             for row, sample in enumerate(h, start=start):
-                try:
+                with prefixed(f"sample {row}, {mode}"):
                     found = figures_of(frequency, sample, mode)
-                except MeasureError as error:
-                    raise MeasureError(f"sample {row}, {mode}: {error}") from None
                 if mode == "lp":
                     samples["lp_gain_db"][row] = nominal["gain_db"] + found["gain_db"] - reference["lp"]["gain_db"]
                     samples["lp_q"][row] = nominal["q"] * found["q"] / reference["lp"]["q"]
