@@ -18,7 +18,7 @@ from PIL import Image, PngImagePlugin
 
 from biquad import MeasureError, measure, prefixed
 from biquad.post import reading
-from biquad.report import drawn_cells, read_values, replace_marked, source_text
+from biquad.report import drawn_cells, read_values, replace_marked, row_source, source_text
 from biquad.wrdata import read_table, read_text, read_transfer, read_transient
 
 START = "<!-- key parameters: written by make datasheet -->"
@@ -293,7 +293,7 @@ def key_parameters(specs, values, drawn=()):
         units = {entry[1] for entry in found.values()}
         if len(units) != 1:
             raise ValueError(f"{name} changes its unit between corners")
-        sources = " / ".join(sorted({source_text(entry[2], drawn) for entry in found.values()}))
+        sources = " / ".join(sorted({row_source(spec, entry[2], drawn) for entry in found.values()}))
         lines.append(
             f"| {name} | {spec.get('about', '')} | {low} | {typical} | {high} | {units.pop()} | {where} | {sources} |"
         )

@@ -59,6 +59,12 @@ def source_text(netlist, drawn):
     return netlist
 
 
+def row_source(spec, netlist, drawn):
+    """A row's source; a model bench's figure compares the model with that netlist."""
+    text = source_text(netlist, drawn)
+    return f"model against {text}" if spec.get("figure", "").startswith("model.") else text
+
+
 def margin(spec, value):
     """Distance from the nearer limit in the row's unit, positive while the row is met."""
     distances = []
@@ -92,7 +98,7 @@ def table(specs, values, pending, config="biquad", drawn=()):
             status += " (pending)"
         lines.append(
             f"| {name} | {limit_text(spec)} | {value:.4g} | {margin(spec, value):+.3g} | {unit} | {where} "
-            f"| {source_text(netlist, drawn)} | {status} |"
+            f"| {row_source(spec, netlist, drawn)} | {status} |"
         )
     return "\n".join(lines)
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from biquad.report import drawn_cells, read_values, table
+from biquad.report import drawn_cells, read_values, row_source, table
 
 CASES = Path(__file__).parent / "cases"
 SPECS = [
@@ -51,3 +51,9 @@ def test_drawn_cells_named_as_extracted(tmp_path):
     found = rows(table(SPECS, read_values(CASES / "values_two_orders.csv"), {}, drawn=drawn_cells(config)))
     assert found["bp_q"][6] == "schematic, core extracted"
     assert rows(table(SPECS, read_values(CASES / "values_two_orders.csv"), {}))["bp_q"][6] == "schematic"
+
+
+def test_model_rows_name_the_model():
+    spec = {"name": "model_f0", "figure": "model.f0_err_pct", "max": 3}
+    assert row_source(spec, "schematic", ["core"]) == "model against schematic, core extracted"
+    assert row_source({"name": "bp_q", "figure": "bp.q"}, "schematic", ["core"]) == "schematic, core extracted"

@@ -46,7 +46,7 @@ Figures from `signoff run signoff/biquad.toml` on 2026-12-24, with the bias, CC1
 | modes_typical | at least 5 | 5 | +0 |  | tt | schematic, core extracted | met |
 | modes_corners | at least 5 | 5 | +0 |  | tt | schematic, core extracted | met |
 | stability | at least 45 | 52.42 | +7.42 | deg | fast | schematic, core extracted | met |
-| model_f0 | at most 3 | 0.811 | +2.19 | % | slow | schematic, core extracted | met |
+| model_f0 | at most 3 | 0.811 | +2.19 | % | slow | model against schematic, core extracted | met |
 <!-- end of results -->
 
 The datasheet, with the key parameters over the corners, the conveyor model, the yield estimate and

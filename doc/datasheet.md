@@ -65,7 +65,7 @@ met. Crossings of the ranges beyond these corners are recorded in `doc/crossings
 | modes_typical | Whole filter on transistors: modes of five (lowpass, bandpass, highpass, notch, allpass) whose response has its shape, typical |  | 5 |  |  | tt | schematic, core extracted |
 | modes_corners | Whole filter on transistors: modes of five whose response has its shape, every corner | 5 | 5 | 5 |  | tt, slow, fast | schematic, core extracted |
 | stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 52.42 | 60.37 | 69.44 | deg | tt, slow, fast | schematic, core extracted |
-| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 0.3546 | 0.6236 | 0.811 | % | tt, slow, fast | schematic, core extracted |
+| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 0.3546 | 0.6236 | 0.811 | % | tt, slow, fast | model against schematic, core extracted |
 <!-- end of key parameters -->
 
 ## Bandpass input range
