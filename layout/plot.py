@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Renders build/layout/core.gds to a PNG with the kit's KLayout layer colours.
+# a drawn cell's gds to a png with the kit's klayout layer colours
 # usage: plot.py LAYOUT.gds IMAGE.png [WIDTH_PX]
 
 import os
