@@ -6,7 +6,7 @@
 .include ../circuit/biquad.sp
 
 .param vdd=1.8 vcm=0.9 ibias=10e-6
-.param on1=0 on2=0 on3=0 amp1=0 amp2=0 fsig=100k q5on=0 ramp=0
+.param on1=0 on2=0 on3=0 amp1=0 amp2=0 amp3=0 fsig=100k q5on=0 ramp=0
 
 * supply, flat unless ramp is set
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})
@@ -16,7 +16,7 @@ vcmpin vcm 0 {vcm}
 * inputs, each through its own 1 k; an unused one rests at vcm
 vs1 s1 0 dc {vcm} ac {on1} sin({vcm} {amp1} {fsig})
 vs2 s2 0 dc {vcm} ac {on2} sin({vcm} {amp2} {fsig})
-vs3 s3 0 dc {vcm} ac {on3}
+vs3 s3 0 dc {vcm} ac {on3} sin({vcm} {amp3} {fsig})
 rs1 s1 vin1 1k
 rs2 s2 vin2 1k
 rs3 s3 vin3 1k

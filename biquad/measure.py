@@ -297,6 +297,7 @@ GENERATORS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|r
 
 CONVEYOR_CLASSES = {
     "sinks": ("xsx", "xsz"),
+    "push": ("xpx", "xpz", "xrp", "xpd", "xpb"),
     "drivers": ("xdx", "xdz"),
     "cascodes": ("xcx", "xcz", "xkx", "xkz"),
     "boosters": ("xbx", "xnx", "xox", "xlx", "xbz", "xnz", "xoz", "xlz"),
@@ -308,7 +309,11 @@ CONVEYOR_CLASSES = {
     "local_bias": ("xqr", "xqp", "xqn", "xqs", "xrn", "xqd"),
 }
 CLASS_OF = {device: name for name, devices in CONVEYOR_CLASSES.items() for device in devices}
-CONVEYORS = {("xcc1", "xconveyor"), ("xcc3", "xconveyor"), ("xcore", "xcc2")}
+CONVEYORS = (("xcc1",), ("xcc3",), ("xcore", "xcc2"))
+DRAWN = ("xcc1", "xcc3", "xcore")
+
+# an extracted cell's devices are renumbered (x0, x1, ...), so their class is unknown
+EXTRACTED = re.compile(r"x\d+")
 
 
 def block_of(inner):
@@ -318,11 +323,14 @@ def block_of(inner):
 
 def class_of(inner):
     """The device class of a conveyor device; the other blocks keep their own group."""
-    if tuple(inner[:2]) in CONVEYORS:
-        device = inner[2]
-        if device not in CLASS_OF:
-            raise MeasureError(f"conveyor device {device} has no class")
-        return CLASS_OF[device]
+    if inner[0] in DRAWN and len(inner) > 2 and EXTRACTED.fullmatch(inner[1]):
+        return "extracted"
+    for path in CONVEYORS:
+        if tuple(inner[: len(path)]) == path and len(inner) > len(path) + 1:
+            device = inner[len(path)]
+            if device not in CLASS_OF:
+                raise MeasureError(f"conveyor device {device} has no class")
+            return CLASS_OF[device]
     if inner[0] in ("xrefbuf", "xoutbuf"):
         return "buffers"
     if inner[0] == "xbias":

@@ -12,9 +12,8 @@ from biquad.wrdata import NUMBER, read_text, read_transfer, read_transient
 STATES = ("q5lo", "q5hi")
 LOOPS = ("cc1", "cc2", "cc3", "refbuf", "outbuf")
 
-# the lowpass limit at 0.3 Vpp, reused as the bandpass criterion
+# the lowpass limit at 0.3 Vpp, reused as the criterion of every mode's input range
 RANGE_THD_DBC = -46
-RANGE_SETTLE_PERIODS = 20
 RANGE_PERIODS = 8
 
 
@@ -71,45 +70,99 @@ def thd(folder):
         return {"thd_dbc": measure.thd(amplitudes), "fundamental_v": amplitudes[0]}
 
 
-def range_setup(path):
+SWING_SETTLE_PERIODS = 6
+SWING_PERIODS = 4
+
+# a mode whose fundamental falls under this share of the input carries no signal to judge
+SWING_LEAST_GAIN = 0.5
+
+
+def swing_setup(path):
+    """The f0 line and one line a mode: name, frequency and level in mVpp at the source."""
     with reading(path):
         lines = [line.split() for line in read_text(path).splitlines()]
-        if [words[:1] for words in lines] != [["f0"], ["levels"]] or len(lines[0]) != 2:
-            raise MeasureError("needs an f0 line and a levels line")
-        if not NUMBER.fullmatch(lines[0][1]) or not all(word.isdigit() for word in lines[1][1:]):
-            raise MeasureError("holds a field that is not a number")
-        f0, levels = float(lines[0][1]), [int(word) for word in lines[1][1:]]
-        if not f0 > 0 or not levels or levels != sorted(set(levels)):
-            raise MeasureError("needs a positive f0 and rising levels")
-    return f0, levels
+        if not lines or lines[0][:1] != ["f0"] or len(lines[0]) != 2 or len(lines) < 2:
+            raise MeasureError("needs an f0 line and a line for each mode")
+        cases = {}
+        for words in lines[1:]:
+            if len(words) != 3 or not all(NUMBER.fullmatch(word) for word in words[1:]):
+                raise MeasureError(f"has a line that is not a mode, a frequency and a level: {' '.join(words)}")
+            frequency, level = float(words[1]), float(words[2])
+            if not frequency > 0 or not level > 0 or words[0] in cases:
+                raise MeasureError(f"has a line with no positive frequency and level, or a mode twice: {' '.join(words)}")
+            cases[words[0]] = (frequency, level)
+        if not NUMBER.fullmatch(lines[0][1]) or not float(lines[0][1]) > 0:
+            raise MeasureError("needs a positive f0")
+    return float(lines[0][1]), cases
 
 
-def bp_range(folder):
-    f0, levels = range_setup(folder / "bp_range.txt")
+def distortion(path, frequency, level, periods, settle):
+    """THD and fundamental of one record, which must span the settling and the measured periods."""
+    with reading(path):
+        time, vectors = read_transient(path)
+        span = (settle + periods) / frequency
+        if time[-1] - time[0] < span * (1 - measure.SPAN_TOLERANCE):
+            raise MeasureError(f"record is {1e6 * (time[-1] - time[0]):g} us, needs {1e6 * span:g} us to settle")
+        amplitudes = measure.harmonics(time, vectors[:, 0], fundamental=frequency, periods=periods)
+        if amplitudes[0] < SWING_LEAST_GAIN * level / 2000:
+            raise MeasureError(f"fundamental of {1e3 * amplitudes[0]:.3g} mV is under half of the "
+                               f"{level / 2:g} mV input, so the mode passes no signal")
+        return measure.thd(amplitudes), float(amplitudes[0])
+
+
+def swing(folder):
+    f0, cases = swing_setup(folder / "swing.txt")
     figures = {"f0_mhz": f0 / 1e6}
-    distortion = {}
-    for level in levels:
-        path = folder / f"bp_range_{level}.txt"
-        with reading(path):
-            time, vectors = read_transient(path)
-            span = (RANGE_SETTLE_PERIODS + RANGE_PERIODS) / f0
-            if time[-1] - time[0] < span * (1 - measure.SPAN_TOLERANCE):
-                raise MeasureError(f"record is {1e6 * (time[-1] - time[0]):g} us, needs {1e6 * span:g} us to settle")
-            amplitudes = measure.harmonics(time, vectors[:, 0], fundamental=f0, periods=RANGE_PERIODS)
-            distortion[level] = measure.thd(amplitudes)
-        figures[f"thd_{level}mvpp_dbc"] = distortion[level]
-        figures[f"fundamental_{level}mvpp_v"] = float(amplitudes[0])
+    worst = None
+    for mode, (frequency, level) in cases.items():
+        thd_dbc, fundamental = distortion(folder / f"swing_{mode}.txt", frequency, level,
+                                          SWING_PERIODS, SWING_SETTLE_PERIODS)
+        figures[f"thd_{mode}_dbc"] = thd_dbc
+        figures[f"fundamental_{mode}_v"] = fundamental
+        worst = thd_dbc if worst is None else max(worst, thd_dbc)
+    return {"thd_dbc": worst, **figures}
 
-    # the range ends below the first level that misses, so a level above a miss never counts
-    if distortion[levels[0]] > RANGE_THD_DBC:
-        listing = ", ".join(f"{level} mVpp {distortion[level]:.1f} dBc" for level in levels)
-        raise MeasureError(f"THD exceeds {RANGE_THD_DBC} dBc at the smallest level ({listing})")
-    held = levels[0]
-    for level in levels:
-        if distortion[level] > RANGE_THD_DBC:
-            break
-        held = level
-    figures["range_mvpp"] = held
+
+def range_setup(path):
+    """The f0 line and one line a mode: name, frequency, settling and measured periods, rising levels in mVpp."""
+    with reading(path):
+        lines = [line.split() for line in read_text(path).splitlines()]
+        if not lines or lines[0][:1] != ["f0"] or len(lines[0]) != 2 or len(lines) < 2:
+            raise MeasureError("needs an f0 line and a line for each mode")
+        if not NUMBER.fullmatch(lines[0][1]) or not float(lines[0][1]) > 0:
+            raise MeasureError("needs a positive f0")
+        cases = {}
+        for words in lines[1:]:
+            text = " ".join(words)
+            if len(words) < 5 or not NUMBER.fullmatch(words[1]) or not all(word.isdigit() for word in words[2:]):
+                raise MeasureError(f"has a line that is not a mode, a frequency, periods and levels: {text}")
+            frequency, settle, periods = float(words[1]), int(words[2]), int(words[3])
+            levels = [int(word) for word in words[4:]]
+            if not frequency > 0 or not periods > 0 or not levels[0] > 0 or levels != sorted(set(levels)) \
+                    or words[0] in cases:
+                raise MeasureError(f"needs a positive frequency and periods, rising levels and each mode once: {text}")
+            cases[words[0]] = (frequency, settle, periods, levels)
+    return float(lines[0][1]), cases
+
+
+def swing_range(folder):
+    f0, cases = range_setup(folder / "swing_range.txt")
+    figures = {"f0_mhz": f0 / 1e6}
+    for mode, (frequency, settle, periods, levels) in cases.items():
+        figures[f"f_{mode}_mhz"] = frequency / 1e6
+
+        # the range ends below the first level that misses, so a level above a miss never counts;
+        # a miss at the smallest level leaves a range under the sweep, printed as 0
+        held, missed = 0, False
+        for level in levels:
+            thd_dbc, fundamental = distortion(folder / f"swing_range_{mode}_{level}.txt", frequency, level,
+                                              periods, settle)
+            figures[f"thd_{mode}_{level}mvpp_dbc"] = thd_dbc
+            figures[f"fundamental_{mode}_{level}mvpp_v"] = fundamental
+            missed = missed or thd_dbc > RANGE_THD_DBC
+            if not missed:
+                held = level
+        figures[f"range_{mode}_mvpp"] = held
     return figures
 
 
@@ -153,6 +206,80 @@ def loops(folder):
     return figures
 
 
+# q5 step: band around the final value, and the stretch that must stay in it at the end of a window
+STEP_BAND = 1e-3
+STEP_HOLD = 2e-6
+STEP_GUARD = 0.1e-6
+STEP_LEAST_SWING = 1.0
+
+
+def q5_step(folder):
+    path = folder / "q5_step.txt"
+    with reading(path):
+        time, vectors = read_transient(path, vectors=2)
+        vout, q5 = vectors[:, 0], vectors[:, 1]
+
+        # q5 edges at mid swing
+        swing = q5.max() - q5.min()
+        if swing < STEP_LEAST_SWING:
+            raise MeasureError(f"q5 swings {swing:.3g} V, needs {STEP_LEAST_SWING:g} V")
+        high = q5 > q5.min() + swing / 2
+        edges = []
+        for index in np.nonzero(high[1:] != high[:-1])[0]:
+            share = (q5.min() + swing / 2 - q5[index]) / (q5[index + 1] - q5[index])
+            edges.append((time[index] + share * (time[index + 1] - time[index]), bool(high[index + 1])))
+        if sorted(rising for _, rising in edges) != [False, True]:
+            raise MeasureError(f"needs one rising and one falling q5 edge, found {len(edges)} edges")
+
+        def mean(start, stop):
+            inside = (time >= start) & (time <= stop)
+            if np.count_nonzero(inside) < 2:
+                raise MeasureError(f"fewer than two samples from {1e6 * start:.4g} to {1e6 * stop:.4g} us")
+            return float(np.mean(vout[inside])), inside
+
+        # rest before the first edge
+        first = edges[0][0]
+        if time[0] > first - STEP_GUARD - STEP_HOLD:
+            raise MeasureError(f"record starts {1e6 * (first - time[0]):.3g} us before the first edge, "
+                               f"needs {1e6 * (STEP_GUARD + STEP_HOLD):g} us")
+        rest, inside = mean(first - STEP_GUARD - STEP_HOLD, first - STEP_GUARD)
+        if np.any(np.abs(vout[inside] - rest) > STEP_BAND):
+            raise MeasureError("vout is not at rest before the first edge")
+
+        figures = {}
+        for number, (edge, rising) in enumerate(edges):
+            state = "q5hi" if rising else "q5lo"
+            end = edges[number + 1][0] - STEP_GUARD if number + 1 < len(edges) else time[-1]
+            if end - edge < 2 * STEP_HOLD:
+                raise MeasureError(f"{1e6 * (end - edge):.3g} us after the edge to {state}, "
+                                   f"needs {1e6 * 2 * STEP_HOLD:g} us")
+
+            # glitch from the rest before the edge, settling to the mean of the window's last stretch
+            window = (time >= edge - STEP_GUARD) & (time <= end)
+            glitch = float(np.max(np.abs(vout[window] - rest)))
+            final, tail = mean(end - STEP_HOLD, end)
+            outside = np.nonzero(window & (np.abs(vout - final) > STEP_BAND))[0]
+            if outside.size and (tail[outside[-1]] or outside[-1] + 1 >= len(time)):
+                raise MeasureError(f"vout leaves {1e3 * STEP_BAND:g} mV of its final value in the last "
+                                   f"{1e6 * STEP_HOLD:g} us after the edge to {state}, so it never settles")
+            settle = 0.0
+            if outside.size:
+                index = outside[-1]
+                level = final + np.sign(vout[index] - final) * STEP_BAND
+                share = (level - vout[index]) / (vout[index + 1] - vout[index])
+                settle = max(time[index] + share * (time[index + 1] - time[index]) - edge, 0.0)
+
+            figures[f"glitch_{state}_mv"] = 1e3 * glitch
+            figures[f"settle_{state}_us"] = 1e6 * settle
+            rest = final
+
+    return {
+        "glitch_mv": max(figures["glitch_q5hi_mv"], figures["glitch_q5lo_mv"]),
+        "settle_us": max(figures["settle_q5hi_us"], figures["settle_q5lo_us"]),
+        **figures,
+    }
+
+
 def noise(folder):
     path = folder / "noise_parts.txt"
     with reading(path):
@@ -170,9 +297,11 @@ BENCHES = {
     "bp": bp,
     "notch": notch,
     "thd": thd,
-    "bp_range": bp_range,
+    "swing_range": swing_range,
     "modes": modes,
+    "swing": swing,
     "loops": loops,
+    "q5_step": q5_step,
 }
 
 

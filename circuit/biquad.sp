@@ -9,7 +9,7 @@ xbias ibias vbn vbp vbpc vdd vss bias
 xrefbuf vcm vrefs vref vbn vdd vss buffer
 
 * cc1: x = v2 - vin1, z into c1
-xcc1 v2 vin1 vref x1 xs1 v1 vbn vbp vbpc vdd vss ddcc_wired
+xcc1 v2 vin1 vref x1 xs1 v1 vbn vbp vbpc vdd vss ddcc
 
 * r1, two units, twice r2
 xr1a x1 r1n1 vss sky130_fd_pr__res_high_po w=1 l=16.49
@@ -34,7 +34,7 @@ xcore vin2 v1 vz x2 xs2 v2 vbn vbp vbpc vdd vss x3 vz vref q5 core
 xr2 x2 vref vss sky130_fd_pr__res_high_po w=1 l=16.49
 
 * cc3: x = vin3 - v2, z into r4
-xcc3 vin3 v2 vref x3 xs3 vz vbn vbp vbpc vdd vss ddcc_wired
+xcc3 vin3 v2 vref x3 xs3 vz vbn vbp vbpc vdd vss ddcc
 
 * output buffer
 xoutbuf vz vouts vout vbn vdd vss buffer

@@ -20,7 +20,7 @@ xc2j z c2n sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * c2's bottom plate returns through a triode device biased from a strongly inverted replica. Its
 * on-resistance then spreads over the corners as the followers' lag does, which a resistor cannot
 * (w0loop bench). It carries no dc current, so its vds stays near zero and its gate needs no bootstrap.
-xlead c2n vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ about 1k at tt, 7 deg of lead at f0
+xlead c2n vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=6.1 l=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ about 1.1k at tt, 7.6 deg of lead at f0
 xleadd vlg vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long and narrow, strong inversion tracks the lag best
 xleadp vlg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 4 ua, long so that the supply does not move it
 
@@ -60,9 +60,12 @@ xtgn r3m q5b vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd
 xtgp r3m q5 vref vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * lag across r4 with q5 high, switched in by q5; it cancels the lead that r3b and the gate's
-* capacitance give the q loop in that state, and it floats with q5 low
-xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* capacitance give the q loop in that state
+xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.25 pf, the q-5 pole pair on the null at tt and slow
 xc4sw c4n q5b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* with q5 low c4n is parked on rz, so c4 holds no charge and closing xc4sw moves only vz - vref
+xc4park c4n q5b rz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest lvt device: it carries no dc current, and less gate area injects less charge as it opens
 
 * q5 inverter
 xinvp q5b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

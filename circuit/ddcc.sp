@@ -2,24 +2,24 @@
 .subckt ddcc y1 y2 y3 x xs z vbn vbp vbpc vdd vss
 
 * pair a, split tail
-xa1 a y1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate, x load sets margin
-xa2 b y2 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xa1
+xa1 a y1 sa1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.7 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion, low vgs keeps the tails saturated at 0.7 v, slow
+xa2 b y2 sa2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.7 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xa1
 xra sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=60 $ about 20k, +-0.3 v range at slow
 xta1 sa1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 9.4 ua, long for flicker, vdsat 0.1 v at slow
 xta2 sa2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xta1
 
 * pair b, split tail
-xb1 a y3 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches pair a
-xb2 b xs sb2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches pair a
+xb1 a y3 sb1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.7 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches pair a
+xb2 b xs sb2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.7 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches pair a
 xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=60 $ matches xra
 xtb1 sb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xta1
 xtb2 sb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xta1
 
 * wide-swing cascoded mirror, gates on the cascode drain of the b side
 xmb mb b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua, 2 um long to lower its gm and noise
-xcb b vbpc mb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ density of the vbpc reference, xmb near 0.2 v
+xcb b vbpc mb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for a low vdsat, a rises to push at fast
 xma ma b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmb
-xca a vbpc ma vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xcb
+xca a vbpc ma vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xcb
 
 * local cascode gates
 * dx settles at vgb + vsg(xbx), so the drivers and their degeneration see the drop on xqr, because xqp runs at the density of xbx.
@@ -36,11 +36,21 @@ xfn vbnl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, holds vbnl again
 * both drivers are degenerated, because a few mv of threshold mismatch otherwise moves the z driver's gm, and with it the copy gain, by several percent.
 * the sinks are lvt on the regular-vt vbn, which nearly halves their gm/id and their thermal noise.
 * the class-a current then moves with the split between the flavours, from 26 ua at fast to 36 ua at slow.
-xsdx vdd sx vss sky130_fd_pr__res_high_po w=2 l=12 $ about 2.4k at slow, gm rs near 0.7, wide for matching
+xsdx vdd sx vss sky130_fd_pr__res_high_po w=2 l=6 $ about 1.2k at slow, gm rs near 0.4, wide for matching
 xdx dx a sx vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ narrow, its vsg keeps xca saturated at fast
 xcx x gx dx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ small gate, keeps the booster fast
 xsx nx vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 30 ua class-a for the halved x resistors, long for flicker
 xkx x vbnl nx vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt, room for z down to 0.6 v
+
+* class-ab push on both sinks
+* node a drives one gate through a capacitor, so x and z get the same push and the copy still follows.
+* the push devices idle near 0.25 ua and only conduct once a rises to turn the drivers down.
+xpx nx ng vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, a small gate on node a; up to 80 ua on 0.3 v of push
+xpz nz ng vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xpx
+xcp a ng sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, many times both push gates
+xrp vhp ng vss sky130_fd_pr__res_high_po w=1 l=2000 $ about 650k, corner near 110 khz
+xpd vhp vhp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xpx
+xpb vhp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 ua
 
 * x booster
 * a folded common-gate booster holds dx at the vgb reference and drives the cascode gate.
@@ -54,7 +64,7 @@ xlx gx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xgx gx vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 ff, booster crossover under the mirror pole
 
 * z copy
-xsdz vdd sz vss sky130_fd_pr__res_high_po w=2 l=12 $ copy of xsdx
+xsdz vdd sz vss sky130_fd_pr__res_high_po w=2 l=6 $ copy of xsdx
 xdz dz a sz vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xdx
 xcz z gz dz vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xcx
 xsz nz vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ copy of xsx
@@ -72,15 +82,9 @@ xgz gz vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ copy of xgx
 * the follower runs at 19 ua since its pole at gm/cc otherwise peaks the loop gain near 300 mhz.
 xfx vdd x fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate on x, short for speed
 xsf fb vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua
-xcc a fb sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ about 265 ff, 52 deg at fast under the lightest x load with the core extracted
+xcc a fz sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 290 ff, sized with every conveyor extracted
+xrz fz fb vss sky130_fd_pr__res_high_po w=1 l=15.4 $ about 5k, its zero near 100 mhz lifts cc3's margin with q5 high
 
 * a small direct capacitor keeps the compensation above the follower pole, at about 0.5 deg of copy lead with 141k
 xcd a x sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 .ends ddcc
-
-* cc1, cc3 and the block testbenches: the conveyor with estimated port wiring
-.subckt ddcc_wired y1 y2 y3 x xs z vbn vbp vbpc vdd vss
-xconveyor y1 y2 y3 x xs z vbn vbp vbpc vdd vss ddcc
-cx x vss 10f
-cz z vss 10f
-.ends ddcc_wired

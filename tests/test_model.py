@@ -122,7 +122,7 @@ def test_fit_conveyors_names_a_missing_file(tmp_path):
 
 
 def test_swap_cells_needs_each_instance_once():
-    lines = ["xcc1 a b c ddcc_wired", "xcc3 a b c ddcc_wired", "r1 a b 1k"]
+    lines = ["xcc1 a b c ddcc", "xcc3 a b c ddcc", "r1 a b 1k"]
     assert model.swap_cells(lines, {"xcc1": "cc1_model"})[0] == "xcc1 a b c cc1_model"
     with pytest.raises(MeasureError, match="xcc2 found 0 times"):
         model.swap_cells(lines, {"xcc2": "cc2_model"})

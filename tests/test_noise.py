@@ -50,8 +50,8 @@ def test_bench(tmp_path):
 # a sink and a tail of cc1, a mirror device of cc2 in the core, a core resistor: 3, 4, 12 and 5 uV
 CLASSED = """\
 onoise_total = 1.4e-05
-onoise_total.m.xdut.xfilter.xcc1.xconveyor.xsz.msky130_fd_pr__nfet_01v8_lvt = 3.0e-06
-onoise_total.m.xdut.xfilter.xcc1.xconveyor.xta1.msky130_fd_pr__nfet_01v8 = 4.0e-06
+onoise_total.m.xdut.xfilter.xcc1.xsz.msky130_fd_pr__nfet_01v8_lvt = 3.0e-06
+onoise_total.m.xdut.xfilter.xcc1.xta1.msky130_fd_pr__nfet_01v8 = 4.0e-06
 onoise_total.m.xdut.xfilter.xcore.xcc2.xma.msky130_fd_pr__pfet_01v8_lvt = 12.0e-06
 onoise_total_r.xdut.xfilter.xcore.xr4a.rbody = 5.0e-06
 """
@@ -65,6 +65,13 @@ def test_shares_by_device_class():
     assert blocks == pytest.approx({"cc1": 5e-6, "core": 13e-6})
 
 
+def test_extracted_devices_form_their_own_class():
+    text = CLASSED.replace("xcc1.xsz.msky130_fd_pr__nfet_01v8_lvt", "xcc1.x17.msky130_fd_pr__nfet_01v8_lvt")
+    text = text.replace("xcore.xcc2.xma.", "xcore.x203.")
+    total, shares = noise_shares(text, group=class_of)
+    assert shares == pytest.approx({"extracted": 12.3693e-6, "tails": 4e-6, "passives_and_switch": 5e-6}, rel=1e-4)
+
+
 def test_unknown_conveyor_device_fails():
     with pytest.raises(MeasureError, match="no class"):
-        noise_shares(CLASSED.replace("xconveyor.xsz", "xconveyor.xnew"), group=class_of)
+        noise_shares(CLASSED.replace("xcc1.xsz", "xcc1.xnew"), group=class_of)

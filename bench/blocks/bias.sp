@@ -24,5 +24,8 @@ meas tran sink_ua avg sink from=15u to=20u
 meas tran source_ua avg source from=15u to=20u
 meas tran source_vds_mv avg sourcevds from=15u to=20u
 meas tran idd_ua avg supply from=15u to=20u
+* the block alone, with ibias from vdd but without the pmos copy
+let own = supply - source
+meas tran block_idd_ua avg own from=15u to=20u
 .endc
 .end

@@ -10,7 +10,7 @@ xbias ibias vbn vbp vbpc vdd 0 bias
 
 vref ref 0 {vcm}
 vy1 y1 0 dc {vcm} ac 1
-xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc_wired
+xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc
 rload x ref 11.85k
 vz z 0 dc {vcm} ac 0
 

@@ -11,7 +11,7 @@ xbias ibias vbn vbp vbpc vdd 0 bias
 * x follows y1; z is held at the same voltage
 vref ref 0 {vcm}
 vy1 y1 0 0.9
-xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc_wired
+xdut y1 ref ref x x z vbn vbp vbpc vdd 0 ddcc
 vx x xload 0
 rload xload far 11.85k
 vstep step 0 0

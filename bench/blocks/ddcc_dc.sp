@@ -15,7 +15,7 @@ vcommon common 0 0.75
 vdiff diff 0 0
 by1 y1 0 v=v(common)+v(diff)/2
 by2 y2 0 v=v(common)-v(diff)/2
-xdut y1 y2 ref x x z vbn vbp vbpc supply 0 ddcc_wired
+xdut y1 y2 ref x x z vbn vbp vbpc supply 0 ddcc
 rload x ref 11.85k
 vz z 0 {vcm}
 

@@ -9,7 +9,7 @@ ib vdd ibias {ibias}
 xbias ibias vbn vbp vbpc vdd 0 bias
 
 vref ref 0 {vcm}
-xdut ref ref ref x xs z vbn vbp vbpc vdd 0 ddcc_wired
+xdut ref ref ref x xs z vbn vbp vbpc vdd 0 ddcc
 vinj xs x dc 0 ac 1 pulse(0 0.05 0.5u 5n 5n 1u 10u)
 rload x ref 11.85k
 cload x 0 50f
@@ -17,7 +17,7 @@ vz z 0 {vcm}
 
 * the signal runs from xs through the amplifier to x, so the return ratio is -v(x)/v(xs)
 .control
-save v(x) v(xs) v(xdut.xconveyor.dx) v(xdut.xconveyor.dz)
+save v(x) v(xs) v(xdut.dx) v(xdut.dz)
 
 ac dec 40 10k 2g
 let loop = -v(x)/v(xs)
@@ -70,10 +70,10 @@ print pm_min_deg
 * a 50 mv step at the break moves the x current by 4 ua, and dx and dz must be quiet 0.7 us after it has ended.
 alter rload resistance=11.85e3
 tran 0.1n 3u 0 0.1n
-meas tran dx_low min v(xdut.xconveyor.dx) from=2.2u to=3u
-meas tran dx_high max v(xdut.xconveyor.dx) from=2.2u to=3u
-meas tran dz_low min v(xdut.xconveyor.dz) from=2.2u to=3u
-meas tran dz_high max v(xdut.xconveyor.dz) from=2.2u to=3u
+meas tran dx_low min v(xdut.dx) from=2.2u to=3u
+meas tran dx_high max v(xdut.dx) from=2.2u to=3u
+meas tran dz_low min v(xdut.dz) from=2.2u to=3u
+meas tran dz_high max v(xdut.dz) from=2.2u to=3u
 let ripples = vector(2)
 let ripples[0] = dx_high - dx_low
 let ripples[1] = dz_high - dz_low

@@ -6,7 +6,7 @@ xdut vin1 vin2 vin3 vout vcm q5 ibias vdd 0 biquad
 
 * z output admittance of a lone conveyor at the filter's x load and z level
 vsref sref 0 {vcm}
-xlone sref sref sref lx lx lz vbnl vbpl vbpcl vdd 0 ddcc_wired
+xlone sref sref sref lx lx lz vbnl vbpl vbpcl vdd 0 ddcc
 xlbias ibl vbnl vbpl vbpcl vdd 0 bias
 ibl 0 ibl {ibias}
 rlone lx sref 11.85k

@@ -18,7 +18,7 @@ vret ret 0 dc {vcm} ac 0
 vy1c1 y1 y1c1 0
 vy2c1 y2 y2c1 0
 vy3c1 y3 y3c1 0
-xcc1 y1c1 y2c1 y3c1 x1 x1 z1 vbn vbp vbpc vdd 0 ddcc_wired
+xcc1 y1c1 y2c1 y3c1 x1 x1 z1 vbn vbp vbpc vdd 0 ddcc
 vl1 x1 l1 0
 xr1a l1 r1n ret sky130_fd_pr__res_high_po w=1 l=16.49
 xr1b r1n ret 0 sky130_fd_pr__res_high_po w=1 l=16.49
@@ -39,7 +39,7 @@ vzs2 zs2 0 dc {vcm} ac 0
 vy1c3 y1 y1c3 0
 vy2c3 y2 y2c3 0
 vy3c3 y3 y3c3 0
-xcc3 y1c3 y2c3 y3c3 x3 x3 z3 vbn vbp vbpc vdd 0 ddcc_wired
+xcc3 y1c3 y2c3 y3c3 x3 x3 z3 vbn vbp vbpc vdd 0 ddcc
 vl3 x3 l3 0
 xr3a l3 r3n 0 sky130_fd_pr__res_high_po w=1 l=14.2
 xr3b r3n ret 0 sky130_fd_pr__res_high_po w=1 l=14.2
@@ -52,7 +52,7 @@ vzs3 zs3 0 dc {vcm} ac 0
 vy1c4 y1 y1c4 0
 vy2c4 y2 y2c4 0
 vy3c4 y3 y3c4 0
-xcc4 y1c4 y2c4 y3c4 x4 x4 z4 vbn vbp vbpc vdd 0 ddcc_wired
+xcc4 y1c4 y2c4 y3c4 x4 x4 z4 vbn vbp vbpc vdd 0 ddcc
 vl4 x4 l4 0
 xh01 l4 h1 0 sky130_fd_pr__res_high_po w=1 l=14.2
 xh02 h1 h2 0 sky130_fd_pr__res_high_po w=1 l=14.2
