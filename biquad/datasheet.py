@@ -3,6 +3,7 @@
 import argparse
 import csv
 import io
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -13,28 +14,53 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt
 import numpy as np
-from matplotlib.lines import Line2D
 from PIL import Image, PngImagePlugin
 
 from biquad import MeasureError, measure, prefixed
 from biquad.post import reading
-from biquad.report import drawn_cells, read_values, replace_marked, row_source, source_text
-from biquad.wrdata import read_table, read_text, read_transfer, read_transient
+from biquad.report import (
+    drawn_cells, library_cells, load_config, netlist_text, read_values, replace_marked, row_source, run_record, source_text, words,
+)
+from biquad.wrdata import NUMBER, read_table, read_text, read_transfer, read_transient
+from biquad.yield_estimate import read_figures
 
 START = "<!-- key parameters: written by make datasheet -->"
 END = "<!-- end of key parameters -->"
+MODEL_START = "<!-- conveyor model: written by make datasheet -->"
+MODEL_END = "<!-- end of conveyor model -->"
+INPUTS_START = "<!-- input capacitance: written by make datasheet -->"
+INPUTS_END = "<!-- end of input capacitance -->"
+RANGE_START = "<!-- input range: written by make datasheet -->"
+RANGE_END = "<!-- end of input range -->"
+RANGE_MODES = {"lp": "Lowpass", "bp": "Bandpass", "hp": "Highpass", "notch": "Notch", "ap": "Allpass",
+               "bp_q5": "Bandpass, q5 high"}
+RANGE_FIGURES = "Every figure of the run (its post script's output):"
 
 CORNERS = ("tt", "slow", "fast")
-PARTS = ("modes", "bp", "noise", "thd", "yield", "table")
+PARTS = ("modes", "bp", "noise", "thd", "yield", "table", "model", "inputs", "range")
 MISSING_SAMPLES = "run make yield first, or leave the yield plot out with --only"
+MISSING_RECORD = "run make lp-schematic"
 
 SIZE = (6.4, 4.0)
 DPI = 100
 CORNER_COLORS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 CORNER_STYLES = {"tt": "-", "slow": "--", "fast": ":"}
 MODE_NAMES = {"lp": "lowpass", "bp": "bandpass", "hp": "highpass", "notch": "notch", "ap": "allpass"}
-MODE_COLORS = {"lp": "tab:blue", "bp": "tab:orange", "hp": "tab:green", "notch": "tab:red", "ap": "tab:purple"}
+MODE_LIMITS = {"lp": (-60, 10), "bp": (-60, 10), "hp": (-90, 10), "notch": (-60, 10)}
 BLOCK_NAMES = {"top": "filter top (R1, R2)", "bench": "testbench"}
+CORNER_MARKERS = {"tt": "o", "slow": "s", "fast": "^"}
+
+# one colour and dash for each noise group, so that no two traces look alike even after quantizing
+TRACE_COLORS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#17becf", "#8c564b", "#e377c2", "#bcbd22", "#9467bd", "#7f7f7f"]
+TRACE_DASHES = ["-", "--", "-.", ":"]
+
+# the conveyor input behind each signal pin, as the filter top wires them, and the model's name for it
+PIN_INPUTS = [
+    ("vin1", "CC1 y2", "cc1_cy2_ff"),
+    ("vin2", "CC2 y1", "cc2_cy1_ff"),
+    ("vin3", "CC3 y1, q5 low", "cc3_cy1_ff"),
+    ("vin3", "CC3 y1, q5 high", "cc3hi_cy1_ff"),
+]
 
 NOISE_LOW = 1e3
 NOISE_HIGH = 1e6
@@ -77,13 +103,14 @@ def finish(fig, axes, path, xlabel, ylabel):
 
 
 def save(fig, path):
-    # a palette of 64 colors keeps each plot well under 60 kB, where true color takes up to 80 kB
+    # a palette of 128 colors keeps each plot under 60 kB, where true color takes up to 80 kB. with 64 the
+    # median cut merged thin traces of neighbouring hues (orange and red) into one colour.
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png", dpi=DPI)
     plt.close(fig)
     info = PngImagePlugin.PngInfo()
     info.add_text("Software", "make datasheet (biquad/datasheet.py)")
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=info)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(path, optimize=True, pnginfo=info)
 
 
 def magnitude(path):
@@ -96,17 +123,32 @@ def magnitude(path):
 
 
 def plot_modes(run, source, path):
-    fig, axes = figure(f"Five modes at Q 0.707, tt, slow and fast ({source})")
-    for corner in CORNERS:
-        for mode, name in MODE_NAMES.items():
+    # one panel a mode: in a single panel the flat allpass hid under the passbands of the others
+    fig, grid = plt.subplots(2, 3, figsize=(8.0, 5.6), dpi=DPI, layout="constrained", sharex=True)
+    fig.suptitle(f"Five modes at Q 0.707, tt, slow and fast ({source})", fontsize=9)
+    panels = grid.flat
+    for mode, name in MODE_NAMES.items():
+        axes = next(panels)
+        for corner in CORNERS:
             with prefixed(corner):
                 frequency, gain = magnitude(corner_folder(run, "modes", corner) / f"mode_{mode}.txt")
-            axes.semilogx(frequency, gain, CORNER_STYLES[corner], color=MODE_COLORS[mode], linewidth=1)
-    handles = [Line2D([], [], color=MODE_COLORS[mode], label=name) for mode, name in MODE_NAMES.items()]
-    handles += [Line2D([], [], color="black", linestyle=CORNER_STYLES[corner], label=corner) for corner in CORNERS]
-    axes.legend(handles=handles, fontsize=7, ncol=2, loc="lower right")
-    axes.set_ylim(-80, 10)
-    finish(fig, axes, path, "Frequency (Hz)", "Gain (dB)")
+            axes.semilogx(frequency, gain, CORNER_STYLES[corner], color=CORNER_COLORS[corner], linewidth=1, label=corner)
+        if mode in MODE_LIMITS:
+            axes.set_ylim(*MODE_LIMITS[mode])
+        else:
+            low, high = axes.get_ylim()
+            axes.set_ylim(min(low, -1), max(high, 1))
+        axes.set_title(name, fontsize=8)
+        axes.grid(True, linewidth=0.3)
+        axes.tick_params(labelsize=7)
+    for axes in grid[:, 0]:
+        axes.set_ylabel("Gain (dB)", fontsize=8)
+    for axes in grid[1]:
+        axes.set_xlabel("Frequency (Hz)", fontsize=8)
+    legend = next(panels)
+    legend.axis("off")
+    legend.legend(handles=grid[0, 0].get_legend_handles_labels()[0], fontsize=8, loc="center")
+    save(fig, path)
 
 
 def plot_bandpass(run, source, path):
@@ -153,6 +195,14 @@ def read_density(path):
     return data[:, 0], np.array(totals), {block: np.array(share) for block, share in blocks.items()}
 
 
+def trace_style(number):
+    """Colour and dash of the numbered trace; colours repeat only with another dash."""
+    if number >= len(TRACE_COLORS) * len(TRACE_DASHES):
+        raise ValueError(f"more than {len(TRACE_COLORS) * len(TRACE_DASHES)} traces")
+    turn, place = divmod(number, len(TRACE_COLORS))
+    return TRACE_COLORS[place], TRACE_DASHES[(place + 3 * turn) % len(TRACE_DASHES)]
+
+
 def plot_noise(run, source, path):
     frequency, total, blocks = read_density(corner_folder(run, "noise", "tt") / "noise_density.txt")
     measure.check_span(frequency, NOISE_LOW, NOISE_HIGH)
@@ -160,8 +210,13 @@ def plot_noise(run, source, path):
 
     fig, axes = figure(f"Output noise density, lowpass at Q 0.707, tt ({source})")
     axes.loglog(frequency[inside], 1e9 * total[inside], color="black", linewidth=2, label="total")
-    for block in sorted(blocks, key=lambda name: -np.sum(blocks[name][inside] ** 2)):
-        axes.loglog(frequency[inside], 1e9 * blocks[block][inside], linewidth=1, label=BLOCK_NAMES.get(block, block))
+    for number, block in enumerate(sorted(blocks, key=lambda name: -np.sum(blocks[name][inside] ** 2))):
+        color, dash = trace_style(number)
+        # broken lines go over solid ones, so that two blocks of equal noise (the buffers) both show
+        axes.loglog(
+            frequency[inside], 1e9 * blocks[block][inside], dash, color=color, linewidth=2.2 if dash == "-" else 1.2,
+            zorder=2 if dash == "-" else 3, label=BLOCK_NAMES.get(block, block),
+        )
     axes.legend(fontsize=7, ncol=2)
     axes.set_xlim(NOISE_LOW, NOISE_HIGH)
     finish(fig, axes, path, "Frequency (Hz)", "Output noise (nV/\u221aHz)")
@@ -191,12 +246,13 @@ def plot_thd(run, source, path):
     for corner in CORNERS:
         with prefixed(corner):
             frequency, levels, amplitudes = spectrum(corner_folder(run, "thd", corner) / "thd.txt")
-        color = CORNER_COLORS[corner]
+        color, marker = CORNER_COLORS[corner], CORNER_MARKERS[corner]
         label = f"{corner}, THD {measure.thd(amplitudes):.1f} dBc"
-        axes.plot(frequency / 1e6, measure.db(levels / amplitudes[0]), CORNER_STYLES[corner], color=color, linewidth=0.8, label=label)
+        axes.plot(frequency / 1e6, measure.db(levels / amplitudes[0]), CORNER_STYLES[corner], color=color, linewidth=0.8)
         harmonic = FUNDAMENTAL * np.arange(1, HARMONICS + 1)
-        axes.plot(harmonic / 1e6, measure.db(amplitudes / amplitudes[0]), "o", color=color, markersize=4, fillstyle="none")
-    axes.plot([], [], "o", color="gray", fillstyle="none", label="harmonics 1 to 10")
+        axes.plot(harmonic / 1e6, measure.db(amplitudes / amplitudes[0]), marker, color=color, markersize=5, fillstyle="none")
+        axes.plot([], [], CORNER_STYLES[corner], marker=marker, color=color, fillstyle="none", linewidth=0.8, label=label)
+    axes.plot([], [], " ", label="markers: harmonics 1 to 10")
     axes.legend(fontsize=7)
     axes.set_xlim(0, SPECTRUM_HIGH / 1e6)
     axes.set_ylim(-160, 5)
@@ -241,7 +297,7 @@ def plot_yield(samples_path, limits, path):
     ]
     count = len(samples["lp_q"])
     fig, all_axes = plt.subplots(1, 3, figsize=SIZE, dpi=DPI, layout="constrained")
-    fig.suptitle(f"Mismatch yield, {count} samples of make yield", fontsize=9)
+    fig.suptitle(f"Mismatch yield of the conveyor model with the core's schematic, {count} samples of make yield", fontsize=9)
     for axes, (name, label, bounds) in zip(all_axes, panels):
         counts = axes.hist(samples[name], bins=20, color="tab:blue", label="samples")[0]
         for number, bound in enumerate(bounds):
@@ -260,11 +316,19 @@ def plot_yield(samples_path, limits, path):
 # key parameters
 
 
+def split_place(name, where):
+    """The corner of a values.csv place, and what follows it (a sample statistic)."""
+    corner, _, rest = where.partition(",")
+    if corner.strip() not in CORNERS:
+        raise ValueError(f"{name} is given at {where!r}, not at one of {', '.join(CORNERS)}")
+    return corner.strip(), rest.strip()
+
+
 def key_parameters(specs, values, drawn=()):
-    """Min, typ and max over the corners of every specification row that a run measured."""
+    """Every specification row that a run measured, at each corner where it was measured."""
     lines = [
-        "| Row | Parameter | Min | Typ | Max | Unit | Corners | Source |",
-        "|---|---|---|---|---|---|---|---|",
+        f"| Row | Parameter | {' | '.join(CORNERS)} | Unit | Source |",
+        "|---|---|" + "---|" * len(CORNERS) + "---|---|",
     ]
     names = {spec["name"] for spec in specs}
     unknown = [name for name in values if name not in names]
@@ -280,29 +344,195 @@ def key_parameters(specs, values, drawn=()):
         if empty:
             raise ValueError(f"{name} has no value at {', '.join(empty)}")
 
-        if sorted(found) == sorted(CORNERS):
-            figures = [found[corner][0] for corner in CORNERS]
-            low, typical, high = f"{min(figures):.4g}", f"{found['tt'][0]:.4g}", f"{max(figures):.4g}"
-            where = ", ".join(CORNERS)
-        elif len(found) == 1:
-            where = next(iter(found))
-            low, typical, high = "", f"{found[where][0]:.4g}", ""
-        else:
-            raise ValueError(f"{name} is given at {', '.join(found)}, expected tt, slow and fast or one place")
+        cells = dict.fromkeys(CORNERS, "")
+        for where, entry in found.items():
+            corner, rest = split_place(name, where)
+            if cells[corner]:
+                raise ValueError(f"{name} is given twice at {corner}")
+            cells[corner] = f"{entry[0]:.4g}" + (f" ({rest})" if rest else "")
+
+        expected = [corner for corner in CORNERS if corner in spec.get("corners", CORNERS)]
+        given = [corner for corner in CORNERS if cells[corner]]
+        if given != expected:
+            raise ValueError(f"{name} is given at {', '.join(given)}, expected at {', '.join(expected)}")
 
         units = {entry[1] for entry in found.values()}
         if len(units) != 1:
             raise ValueError(f"{name} changes its unit between corners")
         sources = " / ".join(sorted({row_source(spec, entry[2], drawn) for entry in found.values()}))
-        lines.append(
-            f"| {name} | {spec.get('about', '')} | {low} | {typical} | {high} | {units.pop()} | {where} | {sources} |"
-        )
+        lines.append(f"| {name} | {spec.get('about', '')} | {' | '.join(cells.values())} | {units.pop()} | {sources} |")
     return "\n".join(lines)
 
 
-def write_table(document, specs, values, drawn):
-    if not replace_marked(document, START, END, key_parameters(specs, values, drawn)):
+def run_words(config, day, verdict):
+    return f"the sign-off run of {day} (`signoff run {config}`, SIGNOFF {verdict})"
+
+
+def write_table(document, specs, values, drawn, heading=""):
+    text = "\n\n".join(part for part in (heading, key_parameters(specs, values, drawn)) if part)
+    if not replace_marked(document, START, END, text):
         raise ValueError(f"{document} has no key parameters markers")
+
+
+# conveyor model against the schematic and extracted filters
+
+
+def read_schematic_record(path, cells=()):
+    """Date and lowpass f0 at each corner of the record that make lp-schematic leaves."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing; {MISSING_RECORD}") from None
+    heading = re.match(r"Generated by 'make lp-schematic' on (\d{4}-\d{2}-\d{2}) ", text)
+    if not heading:
+        raise ValueError(f"{path}: no dated heading of make lp-schematic")
+
+    f0 = {}
+    for netlist, value, corner in re.findall(r"^row lp_f0, \w+ on the (\S+): (\S+) MHz .* at (\S+)$", text, re.M):
+        if netlist != "schematic" or corner not in CORNERS or corner in f0:
+            raise ValueError(f"{path}: unexpected lp_f0 line at {corner} on the {netlist}")
+        try:
+            f0[corner] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: lp_f0 at {corner} is no number: {value!r}") from None
+    missing = [corner for corner in CORNERS if corner not in f0]
+    if missing:
+        raise ValueError(f"{path}: no lp_f0 at {', '.join(missing)}; {MISSING_RECORD}")
+
+    # every run must name each cell of the library as simulated from its schematic
+    listed = re.findall(r"Schematic of ([^;]+);", text)
+    if len(listed) != len(CORNERS):
+        raise ValueError(f"{path}: {len(listed)} runs name their schematics, {len(CORNERS)} expected")
+    for names in listed:
+        absent = set(cells) - {name.strip() for name in names.split(",")}
+        if absent:
+            raise ValueError(f"{path}: a run took {', '.join(sorted(absent))} from layout")
+    return heading.group(1), f0
+
+
+def model_figures(run):
+    figures = {}
+    for corner in CORNERS:
+        with prefixed(corner):
+            figures[corner] = read_figures(corner_folder(run, "model", corner) / "command.log")
+    return figures
+
+
+def percent(value, reference):
+    return 100 * (value / reference - 1)
+
+
+def spread(values, unit="%"):
+    low, high = min(values), max(values)
+    if f"{low:+.2f}" == f"{high:+.2f}":
+        return f"{low:+.2f}{unit}"
+    return f"{low:+.2f} to {high:+.2f}{unit}"
+
+
+def model_section(models, values, record, drawn, run):
+    """Model, schematic and extracted lowpass f0 at each corner, with the shifts between them."""
+    record_day, schematic = record
+    extracted = f"{words(drawn)} extracted" if drawn else "as signed off"
+    lines = [
+        f"| Corner | Filter, {extracted} | Filter, schematics | Model's filter | Model against {extracted} "
+        "| Model against schematics | Model bandpass Q |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    shifts, model_errors, schematic_errors = [], [], []
+    for corner in CORNERS:
+        figures = models[corner]
+        try:
+            transistors = values["lp_f0"][corner][0]
+            model, bench_transistors, bandpass = figures["f0_mhz"], figures["transistor_f0_mhz"], figures["bp_q"]
+        except KeyError as error:
+            raise ValueError(f"{corner}: no {error.args[0]} in the run") from None
+        if transistors is None or abs(bench_transistors / transistors - 1) > 1e-4:
+            raise ValueError(f"{corner}: the model bench's transistor f0 {bench_transistors:g} MHz is not the lp_f0 row's {transistors}")
+        shifts.append(percent(transistors, schematic[corner]))
+        model_errors.append(percent(model, transistors))
+        schematic_errors.append(percent(model, schematic[corner]))
+        lines.append(
+            f"| {corner} | {transistors:.5g} MHz | {schematic[corner]:.5g} MHz | {model:.5g} MHz | {model_errors[-1]:+.2f}% "
+            f"| {schematic_errors[-1]:+.2f}% | {bandpass:.3g} |"
+        )
+    cells = words(drawn) if drawn else "no cell"
+    lines += [
+        "",
+        f"The extracted and model columns are the lp_f0 row and the `model` bench of {run}. The schematic column is "
+        f"`make lp-schematic` of {record_day} (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. "
+        f"The extraction of {cells} moves f0 by {spread(shifts)} against the schematic filter. The model's filter carries "
+        f"the core's schematic, and it lies {spread(schematic_errors)} from the schematic filter, against "
+        f"{spread(model_errors)} from the filter that the model_f0 row compares it with.",
+    ]
+    return "\n".join(lines)
+
+
+def inputs_section(models, drawn, run):
+    """Fitted y input capacitance behind each signal pin, at each corner."""
+    lines = [
+        f"| Pin | Conveyor input | {' | '.join(CORNERS)} | Unit |",
+        "|---|---|" + "---|" * len(CORNERS) + "---|",
+    ]
+    everything = []
+    for pin, conveyor, name in PIN_INPUTS:
+        try:
+            found = [models[corner][name] for corner in CORNERS]
+        except KeyError:
+            raise ValueError(f"the model bench printed no {name}") from None
+        everything += found
+        lines.append(f"| {pin} | {conveyor} | {' | '.join(f'{value:.3g}' for value in found)} | fF |")
+    netlist = "extracted layout" if "ddcc" in drawn else "schematic"
+    lines += [
+        "",
+        f"Each figure is the y input capacitance that the `model` bench fits to the ddcc's {netlist} in {run}, "
+        f"{min(everything):.3g} to {max(everything):.3g} fF in all.",
+    ]
+    return "\n".join(lines)
+
+
+def read_range_record(path):
+    """Date and figures of the record that make swing-range leaves."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing; run make swing-range") from None
+    heading = re.match(r"Generated by 'make swing-range' on (\d{4}-\d{2}-\d{2}) ", text)
+    if not heading or RANGE_FIGURES not in text:
+        raise ValueError(f"{path}: no dated heading of make swing-range, or no figures")
+    figures = {}
+    for number, line in enumerate(text.split(RANGE_FIGURES, 1)[1].splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not NUMBER.fullmatch(value):
+            raise ValueError(f"{path}: figure line {number} is no figure: {line!r}")
+        figures[name] = float(value)
+    return heading.group(1), figures
+
+
+def range_section(record_path):
+    """Largest input level of each mode for THD at most -46 dBc at the slow corner, and THD at the levels swept."""
+    day, figures = read_range_record(record_path)
+    lines = ["| Mode | Frequency | Largest input for -46 dBc | THD at that level | THD at 0.3 Vpp |",
+             "|---|---|---|---|---|"]
+    for mode, name in RANGE_MODES.items():
+        try:
+            frequency = figures[f"f_{mode}_mhz"]
+            held = int(figures[f"range_{mode}_mvpp"])
+        except KeyError:
+            raise ValueError(f"{record_path}: no range of {mode}") from None
+        at_range = f"{figures[f'thd_{mode}_{held}mvpp_dbc']:.1f} dBc" if held else "under the sweep"
+        at_rated = figures.get(f"thd_{mode}_300mvpp_dbc")
+        rated = f"{at_rated:.1f} dBc" if at_rated is not None else "beyond the sweep"
+        lines.append(f"| {name} | {frequency:.3f} MHz | {held} mVpp | {at_range} | {rated} |")
+    lines += ["", f"From `make swing-range` of {day} (`doc/swing_range.txt`), slow corner, every conveyor and the "
+              "core extracted, q5 low but in the last row, levels at the source."]
+    return "\n".join(lines)
+
+
+def write_section(document, start, end, text):
+    if not replace_marked(document, start, end, text):
+        raise ValueError(f"{document} has no markers {start}")
 
 
 def part_list(text):
@@ -317,8 +547,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m biquad.datasheet", description=__doc__)
     parser.add_argument("--run", default="build/signoff/biquad", help="folder of a finished sign-off run")
     parser.add_argument("--samples", default="build/yield/samples.csv", help="samples of the yield run")
-    parser.add_argument("--limits", default="signoff/biquad.limits.toml")
-    parser.add_argument("--config", default="signoff/biquad.toml")
+    parser.add_argument("--record", default="doc/lp_schematic.txt", help="record of make lp-schematic")
+    parser.add_argument("--range", default="doc/swing_range.txt", help="record of make swing-range")
+    parser.add_argument("--config", default="signoff/biquad.toml", help="configuration, with the limits it includes")
     parser.add_argument("--doc", default="doc", help="folder of the plots")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--only", type=part_list, default=list(PARTS), help=f"some of {','.join(PARTS)}")
@@ -327,17 +558,31 @@ def main(argv=None):
     doc = Path(args.doc)
     for part in args.only:
         try:
-            specs = tomllib.loads(Path(args.limits).read_text())["spec"]
+            specs = load_config(args.config)["spec"]
             drawn = drawn_cells(args.config)
             if part == "yield":
                 plot_yield(args.samples, specs, doc / "yield.png")
                 continue
+            if part == "range":
+                write_section(args.datasheet, RANGE_START, RANGE_END, range_section(args.range))
+                continue
+            day, verdict = run_record(args.run, Path(args.config).stem)
+            run = run_words(args.config, day, verdict)
             values = read_values(Path(args.run) / "spec" / "values.csv")
             if part == "table":
-                write_table(args.datasheet, specs, values, drawn)
-                continue
-            plots = {"modes": plot_modes, "bp": plot_bandpass, "noise": plot_noise, "thd": plot_thd}
-            plots[part](args.run, run_source(values, drawn), doc / f"{part}.png")
+                cells = library_cells(args.config)
+                heading = f"From {run}, with {netlist_text(cells, drawn)}."
+                write_table(args.datasheet, specs, values, drawn, heading)
+            elif part == "model":
+                record = read_schematic_record(args.record, library_cells(args.config))
+                if record[0] < day:
+                    raise ValueError(f"{args.record} is of {record[0]}, older than the run of {day}; {MISSING_RECORD}")
+                write_section(args.datasheet, MODEL_START, MODEL_END, model_section(model_figures(args.run), values, record, drawn, run))
+            elif part == "inputs":
+                write_section(args.datasheet, INPUTS_START, INPUTS_END, inputs_section(model_figures(args.run), drawn, run))
+            else:
+                plots = {"modes": plot_modes, "bp": plot_bandpass, "noise": plot_noise, "thd": plot_thd}
+                plots[part](args.run, run_source(values, drawn), doc / f"{part}.png")
         except (MeasureError, ValueError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
             print(f"biquad.datasheet {part}: {error}", file=sys.stderr)
             return 1

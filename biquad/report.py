@@ -2,9 +2,11 @@
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
+from datetime import date
 from pathlib import Path
 
 from biquad.corners import worst_corner
@@ -47,9 +49,85 @@ def limit_text(spec):
     return ", ".join(parts)
 
 
+def run_record(folder, name="biquad"):
+    """Date and verdict of a whole sign-off run, from the report.json that it writes last."""
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        written = path.stat().st_mtime
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing: no finished sign-off run to read") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: unreadable ({error})") from None
+    if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
+        raise ValueError(f"{path} holds no verdict")
+    if report.get("name") != name:
+        raise ValueError(f"{path} is a run of {report.get('name')!r}, not of {name!r}")
+    if report.get("not_run"):
+        raise ValueError(f"{path} is a partial run: {', '.join(map(str, report['not_run']))} not run")
+    return date.fromtimestamp(written).isoformat(), report["verdict"]
+
+
+def load_config(path, seen=()):
+    """A configuration with the files it includes: their lists joined, their tables merged."""
+    path = Path(path)
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    own = tomllib.loads(path.read_text())
+    includes = own.pop("include", [])
+    merged = {}
+    for included in [includes] if isinstance(includes, str) else includes:
+        for key, value in load_config(included, (*seen, path)).items():
+            merge(merged, key, value)
+    for key, value in own.items():
+        merge(merged, key, value)
+    return merged
+
+
+def merge(into, key, value):
+    if isinstance(value, list) and isinstance(into.get(key), list):
+        into[key] = into[key] + value
+    elif isinstance(value, dict) and isinstance(into.get(key), dict):
+        into[key] = {**into[key], **value}
+    else:
+        into[key] = value
+
+
+def library_cells(config):
+    return list(load_config(config).get("library", {}).get("cells", []))
+
+
+def words(names):
+    names = list(names)
+    if not names:
+        raise ValueError("nothing to name")
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def netlist_text(cells, drawn):
+    """Which cells a run simulates from their extracted layout, and which from their schematics."""
+    schematic = [cell for cell in cells if cell not in drawn]
+    parts = []
+    if drawn:
+        parts.append(f"{words(drawn)} from {'its' if len(drawn) == 1 else 'their'} extracted layout")
+    if schematic:
+        parts.append(f"{words(schematic)} on {'its schematic' if len(schematic) == 1 else 'their schematics'}")
+    return " and ".join(parts)
+
+
+def run_text(config, day, verdict, cells, drawn, corners):
+    return (
+        f"Figures from `signoff run {config}` of {day} (SIGNOFF {verdict}), with {netlist_text(cells, drawn)}, "
+        f"at the worst of the corners {words(corners)}."
+    )
+
+
 def drawn_cells(config):
     """Cells that a configuration simulates from their extracted layout."""
-    return [cell["name"] for cell in tomllib.loads(Path(config).read_text()).get("cell", []) if cell.get("layout")]
+    settings = load_config(config)
+    library = settings.get("library", {})
+    drawn = list(library.get("cells", [])) if library.get("layout") else []
+    return drawn + [cell["name"] for cell in settings.get("cell", []) if cell.get("layout") and cell["name"] not in drawn]
 
 
 def source_text(netlist, drawn):
@@ -115,16 +193,34 @@ def replace_marked(path, start, end, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m biquad.report", description=__doc__)
-    parser.add_argument("--limits", default="signoff/biquad.limits.toml")
-    parser.add_argument("--config", default="signoff/biquad.toml")
-    parser.add_argument("--values", default="build/signoff/biquad/spec/values.csv")
+    parser.add_argument("--config", default="signoff/biquad.toml", help="configuration, with the limits it includes")
+    parser.add_argument("--run", default="build/signoff/biquad", help="folder of a finished sign-off run")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--run", required=True, help="words naming the run that made the values")
+    parser.add_argument("--netlists", metavar="CONFIG", help="print which cells CONFIG simulates from layout, and stop")
     args = parser.parse_args(argv)
 
-    specs = tomllib.loads(Path(args.limits).read_text())["spec"]
-    text = "\n\n".join([args.run, table(specs, read_values(args.values), read_pending(args.pending), drawn=drawn_cells(args.config))])
+    if args.netlists:
+        try:
+            print(netlist_text(library_cells(args.netlists), drawn_cells(args.netlists)))
+        except (ValueError, OSError) as error:
+            print(f"biquad.report: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    try:
+        settings = load_config(args.config)
+        day, verdict = run_record(args.run, Path(args.config).stem)
+        values = read_values(Path(args.run) / "spec" / "values.csv")
+        drawn = drawn_cells(args.config)
+        corners = [corner["name"] for corner in settings.get("corner", [])]
+        text = "\n\n".join([
+            run_text(args.config, day, verdict, library_cells(args.config), drawn, corners),
+            table(settings["spec"], values, read_pending(args.pending), drawn=drawn),
+        ])
+    except (ValueError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"biquad.report: {error}", file=sys.stderr)
+        return 1
     if not replace_marked(args.readme, START, END, text):
         print(f"{args.readme} has no results markers", file=sys.stderr)
         return 1

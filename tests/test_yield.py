@@ -88,3 +88,43 @@ def test_read_figures_rejects_other_lines(tmp_path):
 def test_too_few_samples_fail(tmp_path):
     with pytest.raises(MeasureError, match="0 samples"):
         estimate.sample_runs(tmp_path, "model_spread", "command.log")
+
+
+def normal(count, sigma, seed):
+    values = np.random.default_rng(seed).standard_normal(count)
+    return sigma * (values - values.mean()) / values.std(ddof=1)
+
+
+def test_spreads_that_agree():
+    text = estimate.agreement(
+        {"lowpass gain": normal(1000, 0.09, 1), "lowpass Q": normal(1000, 0.0095, 2)},
+        {"lowpass gain": normal(40, 0.084, 3), "lowpass Q": normal(40, 0.0094, 4)},
+    )
+    assert "sigma taken from 40 samples is about 11%" in text
+    assert "lie 0.6 and 0.1 standard errors" in text
+    assert text.endswith("so the spreads agree within two standard errors.")
+
+
+def test_spreads_that_disagree_are_reported():
+    text = estimate.agreement(
+        {"lowpass gain": normal(1000, 0.09, 1), "lowpass Q": normal(1000, 0.02, 2)},
+        {"lowpass gain": normal(12, 0.09, 3), "lowpass Q": normal(12, 0.0094, 4)},
+    )
+    assert "sigma taken from 12 samples is about 21%" in text
+    assert "so the spreads disagree on the lowpass Q (more than two standard errors)." in text
+    assert "agree" not in text.replace("disagree", "")
+    with pytest.raises(MeasureError, match="1 transistor samples"):
+        estimate.agreement({"lowpass Q": normal(10, 1, 1)}, {"lowpass Q": np.array([0.72])})
+
+
+def test_report_counts_the_transistor_samples():
+    samples = {"lp_gain_db": normal(200, 0.09, 1) - 0.13, "lp_q": normal(200, 0.009, 2) + 0.72, "bp_q": normal(200, 0.08, 3) + 5}
+    gains, qs = normal(25, 0.3, 4) - 0.13, normal(25, 0.009, 5) + 0.73
+    transistors = [{"gain_db": gain, "q": q, "held": 1.0} for gain, q in zip(gains, qs)]
+    nominal = {"gain_db": -0.132, "q": 0.7225, "bp_q": 5.02, "transistor_q": 0.72801}
+    reference = {"lp": {"gain_db": -0.14, "q": 0.7247}, "bp": {"q": 5.117}}
+    text = estimate.report(samples, reference, nominal, transistors, 200, "a run", "core from its extracted layout")
+    assert "The 25 transistor samples are those of the lp_mismatch row" in text
+    assert "40" not in text
+    assert "so the spreads disagree on the lowpass gain" in text
+    assert "differ by\n-0.76% in Q" in text

@@ -1,7 +1,7 @@
 Output step on a q5 change
 ==========================
 
-C4 (21 um square, about 0.9 pF) lies between rz and its plate c4n, and xc4sw connects c4n to vref
+C4 (then 21 um square, about 0.9 pF, now 25 um square) lies between rz and its plate c4n, and xc4sw connects c4n to vref
 while q5 is high. With the inputs quiet, a q5 edge should move the output by no more than the
 switches' own feedthrough. Before this change the edge to q5 high moved it by 202 mV at tt, 221 mV at
 slow and 182 mV at fast, and the output needed 1.8 us (fast) to 3.4 us (slow) to come back within
@@ -56,19 +56,19 @@ record to measure.
 Runs
 ----
 
-``signoff sim signoff/biquad.toml q5_step --corner CORNER``, with the core and the conveyors extracted
-from their drawings (``xc4park`` in the switch row) and the bias and buffers on their schematics:
+``signoff run signoff/biquad.toml`` of 2026-12-24, with the core and the conveyors extracted from their
+drawings (``xc4park`` in the switch row, C4 25 um square) and the bias and buffers on their schematics:
 
 ======  ==============  ==============  ==============  ==============
 Corner  glitch q5 high  settle q5 high  glitch q5 low   settle q5 low
 ======  ==============  ==============  ==============  ==============
-tt      10.6 mV         0.027 us        8.1 mV          0.013 us
-slow    11.3 mV         0.032 us        7.0 mV          0.013 us
-fast    8.9 mV          0.039 us        8.8 mV          0.29 us
+tt      14.5 mV         0.038 us        10.5 mV         0.017 us
+slow    16.4 mV         0.039 us        9.7 mV          0.013 us
+fast    12.3 mV         0.039 us        10.7 mV         0.29 us
 ======  ==============  ==============  ==============  ==============
 
-The same build gave a lowpass f0 of 0.94041 MHz, a bandpass Q of 5.076 and a notch depth of 33.4 dB
-at tt (``lp``, ``bp`` and ``notch`` testbenches, ``--samples 0``).
+At the crossings (``make crossings``, ``doc/crossings.txt``) the largest glitch is 19.0 mV, at ff and
+-40 C, under the 20 mV of the q5_glitch row.
 
 The switch does not move the filter. With every block on its schematic, the lowpass f0 at tt is
 0.94671 MHz without ``xc4park`` and 0.94673 MHz with it. Two extracted cores drawn from the same

@@ -22,31 +22,39 @@ a buffered copy of the 0.9 V common mode.
 ```
 
 f0 = sqrt(G1 G2 / (C1 C2)) / 2 pi and Q = (R3 / R4) sqrt(C2 R2 / (C1 R1)), with C1 = C2 = 20 pF and
-R1 = 2 R2 (11.8 and 5.9 kOhm at tt), so Q = 0.7071 R3/R4.
+R1 = 2 R2, so Q = 0.7071 R3/R4. At tt R1 is 11.47 kOhm and R2 5.736 kOhm (`r1_kohm` and `r2_kohm` of the
+passives testbench `bench/model/passives.sp`, which the `model_spread` bench runs: `signoff sim
+signoff/biquad.toml model_spread --corner tt --samples 0` on 2026-12-24, the kit's res_high_po model).
 
 ## Results
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The rows below that are missed stand in
-`signoff/pending` with what was tried, and CI prints that list.
+Only `SIGNOFF PASS` from the sign-off command is signed off. A missed row that gates the verdict
+stands in `signoff/pending` with what was tried, and CI prints that list. The two stretch rows
+(lp_f0_15pct and thd_56) gate nothing: the sign-off prints them as notes, and they are not in the
+pending list. `make readme` writes the table below from the last whole sign-off run of the filter and
+takes its date from that run's report.
 
 <!-- results: written by make readme -->
-Figures from `signoff run signoff/biquad.toml` on 2026-12-24, with the bias, CC1, CC3 and the buffers on their schematics (transistors with estimated wire loads) and the core from its extracted layout, at the worst of the corners tt, slow and fast.
+Figures from `signoff run signoff/biquad.toml` of 2026-12-24 (SIGNOFF OPEN), with core and ddcc from their extracted layout and bias and buffer on their schematics, at the worst of the corners tt, slow and fast.
 
 | Row | Limit | Worst | Margin | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | at least 0.75, at most 1.25 | 0.7679 | +0.0179 | MHz | slow | schematic, core extracted | met |
-| lp_f0_15pct | at least 0.85, at most 1.15 | 0.7679 | -0.0821 | MHz | slow | schematic, core extracted | missed (stretch) |
-| bp_q | at least 4.4, at most 5.6 | 5.043 | +0.557 |  | slow | schematic, core extracted | met |
-| lp_mismatch | at least 0.95 | 1 | +0.05 |  | slow, mean of 40 samples | schematic, core extracted | met |
-| thd | at most -46 | -48.89 | +2.89 | dBc | fast | schematic, core extracted | met |
-| thd_56 | at most -56 | -48.89 | -7.11 | dBc | fast | schematic, core extracted | missed (stretch) |
-| notch_depth | at least 30 | 35.54 | +5.54 | dB | tt | schematic, core extracted | met |
-| noise | at most 150 | 131.5 | +18.5 | uVrms | tt | schematic, core extracted | met |
-| power | at most 1.5 | 1.342 | +0.158 | mW | tt | schematic, core extracted | met |
-| modes_typical | at least 5 | 5 | +0 |  | tt | schematic, core extracted | met |
-| modes_corners | at least 5 | 5 | +0 |  | tt | schematic, core extracted | met |
-| stability | at least 45 | 52.42 | +7.42 | deg | fast | schematic, core extracted | met |
-| model_f0 | at most 3 | 0.811 | +2.19 | % | slow | model against schematic, core extracted | met |
+| lp_f0 | at least 0.75, at most 1.25 | 0.765 | +0.015 | MHz | slow | schematic, core and ddcc extracted | met |
+| lp_f0_15pct | at least 0.85, at most 1.15 | 0.765 | -0.085 | MHz | slow | schematic, core and ddcc extracted | missed (stretch) |
+| bp_q | at least 4.4, at most 5.6 | 5.137 | +0.463 |  | fast | schematic, core and ddcc extracted | met |
+| lp_mismatch | at least 0.95 | 1 | +0.05 |  | slow, mean of 40 samples | schematic, core and ddcc extracted | met |
+| thd | at most -46 | -51.36 | +5.36 | dBc | tt | schematic, core and ddcc extracted | met |
+| thd_56 | at most -56 | -51.36 | -4.64 | dBc | tt | schematic, core and ddcc extracted | missed (stretch) |
+| notch_depth | at least 30 | 33.39 | +3.39 | dB | fast | schematic, core and ddcc extracted | met |
+| noise | at most 150 | 132.1 | +17.9 | uVrms | tt | schematic, core and ddcc extracted | met |
+| power | at most 1.5 | 1.351 | +0.149 | mW | tt | schematic, core and ddcc extracted | met |
+| modes_typical | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
+| modes_corners | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
+| stability | at least 45 | 51.84 | +6.84 | deg | fast | schematic, core and ddcc extracted | met |
+| model_f0 | at most 3 | 2.459 | +0.541 | % | fast | model against schematic, core and ddcc extracted | met |
+| swing_thd | at most -46 | -39.23 | -6.77 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
+| q5_glitch | at most 20 | 16.37 | +3.63 | mV | slow | schematic, core and ddcc extracted | met |
+| q5_settle | at most 10 | 0.2943 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
 <!-- end of results -->
 
 The datasheet, with the key parameters over the corners, the conveyor model, the yield estimate and
@@ -56,7 +64,7 @@ the plots, is `doc/datasheet.md`.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, 0.3 Vpp |
+| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, 0.3 Vpp in every mode but the allpass (0.18 Vpp) |
 | vout | output | filter output, drives 2 pF and 50 kOhm |
 | vcm | input | common-mode reference, 0.9 V |
 | q5 | input | low: Q 0.707, high: Q 5 |
@@ -79,53 +87,75 @@ An unused input is tied to the common mode through the same 1 kOhm source impeda
 
 | Cell | Contents | Supply current at tt |
 |---|---|---|
-| bias | NMOS and PMOS references fed from ibias, the PMOS cascode gate for the blocks | 40 uA with ibias |
-| ddcc | two split-tail degenerated nfet_01v8_lvt pairs, cascoded first-stage mirror, class-A X stage (30 uA) with boosted cascodes and an identical Z copy, Miller capacitor driven from a follower of X | 130 uA |
-| core | CC2 (a ddcc) with C2 and its lead device, R3a, R3b, R4 with a closed copy of the q5 switch, the q5 transmission gate and its inverter, and the trims of the Q loop | about 135 uA |
-| buffer | two-stage Miller amplifier with a capacitor-coupled push on its output sink | 150 uA |
-| biquad | the filter top, not a listed cell: CC1, CC3, R1, R2, C1, the core and two buffers | 736 uA in all |
+| bias | NMOS and PMOS references fed from ibias, the PMOS cascode gate for the blocks | 30.7 uA with ibias |
+| ddcc | two split-tail degenerated nfet_01v8_lvt pairs in weak inversion, cascoded first-stage mirror, class-AB X stage (a 30 uA class-A sink and a push device coupled from the first stage) with boosted cascodes and an identical Z copy, Miller capacitor with a series resistor driven from a follower of X | 131.9 uA |
+| core | CC2 (a ddcc) with C2 and its lead device, R3a, R3b, R4 with a closed copy of the q5 switch, the q5 transmission gate and its inverter, the trims of the Q loop, and the switch that parks C4 on rz while q5 is low | not measured on its own |
+| buffer | two-stage Miller amplifier with a capacitor-coupled push on its output sink | 150.3 uA |
+| biquad | the filter top, not a listed cell: CC1, CC3, R1, R2, C1, the core and two buffers | 740.8 uA in all |
 
-The followers lag by about 15 ns, which would cost the notch its depth with q5 high. C2's bottom
+The supply currents come from `signoff sim signoff/biquad.toml BENCH --corner tt` on 2026-12-24, for
+the DDCC with its class-AB X stage: `block_idd_ua` of the bias testbench (the block with the 10 uA of
+ibias drawn from vdd, less the testbench's own PMOS copy), `idd_ua` of the ddcc_dc and buffer_dc block
+testbenches (`make blocks`, `doc/blocks.txt`, the ddcc extracted), and `idd_ua` of the power testbench
+for the whole filter with every conveyor and the core extracted (`signoff run signoff/biquad.toml`).
+
+The followers lag by 10 to 16 ns at tt (3.3 and 5.2 degrees at f0 for CC1 and CC2, `w0loop` testbench),
+which would cost the notch its depth with q5 high. C2's bottom
 plate returns to vss through a triode device biased from a strongly inverted replica, whose
 on-resistance spreads over the corners as the followers' lag does, so the lead it gives both loops
 through C2 cancels the lag at every corner (`w0loop` testbench). A capacitor with a resistor in series
 across R3a leads the Q loop alone, and a capacitor across R4, switched in by q5, holds the Q loop when
-q5 is high. R4 returns through a closed copy of the q5 switch, so that R3 and R4 carry the same
+q5 is high, and its plate is parked on rz while q5 is low, so that a change of q5 leaves vout within
+20 mV (`q5_step` testbench). R4 returns through a closed copy of the q5 switch, so that R3 and R4 carry the same
 on-resistance with q5 low. R3b ends in a short segment that sets Q 5 at tt. The reasons and the runs
 behind them are in `doc/notes`, and the review of the plan in `doc/design_review.rst`.
 
-The core (CC2 with C2, R3, R4, the lead and the q5 switch) is drawn by `layout/core.py` with the
-PDK's Magic device generators and checked by `signoff/core.toml` (DRC, LVS and the ratio R3/R4 with q5
-high on the extracted netlist). The filter rows simulate that extracted core with the other blocks on
-their schematics. `doc/core_layout.png` shows the layout.
+The conveyor is drawn as its own cell by `layout/ddcc.py`, and the core (CC2 with C2, R3, R4, the lead
+and the q5 switch) by `layout/core.py`, which places the same conveyor drawing as CC2. Both use the
+PDK's Magic device generators. `signoff/ddcc.toml` checks the conveyor (DRC, LVS and the bandwidth of
+its X follower into R2 on the extracted netlist) and `signoff/core.toml` the core (DRC, LVS and the
+ratio R3/R4 with q5 high). The filter rows simulate CC1, CC3 and the core from their extracted layouts,
+with the bias and the buffers on their schematics. `doc/ddcc_layout.png` and `doc/core_layout.png` are
+the drawn layouts (`build/layout/ddcc.gds` and `build/layout/core.gds`), rendered by `make
+layout-plot` (`layout/plot.py`, with KLayout).
+
+![conveyor layout](doc/ddcc_layout.png)
 
 ![core layout](doc/core_layout.png)
 
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice and the sky130A PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` from
-`requirements.txt`. Two commands set up and run everything:
+ngspice, Magic, OpenVAF and the sky130A PDK under `$PDK_ROOT`. Magic draws the conveyor and the core (`make layout`)
+and OpenVAF compiles the conveyor model for the `model` and `model_spread` benches (`make model`), both
+part of `make`. `make layout-plot` needs a Python with the klayout module, named by `PYTHON_EXE`. Python
+packages are installed into `build/venv` from `requirements.txt`. Two commands set up and run
+everything:
 
 ```
-make          # set up, run the sign-off of every row and print the open items
+make          # set up, run the sign-off of every configuration in signoff/ and print the open items
 make test     # set up and run the tests of the measurement code
 ```
 
-The sign-off needs Magic, which draws the core (`make layout`, part of `make`). `make blocks` runs the
-block testbenches at every corner and records their output in `doc/blocks.txt`. `make crossings` runs
-them and the filter's lp, bp and notch testbenches at the crossings of the ranges that the locked
-corners leave out (`bench/crossings.toml`: ss and ff at the other temperature, ff at 85 C on 1.62 V, and
-the passives' corners against the transistors') into `doc/crossings.txt`, which CI does not run.
-`make readme` rewrites the results table above from the last sign-off run, and `make layout-plot`
-redraws the layout picture.
+`make` runs each configuration in `signoff/` (every `*.toml` but the locked `*.limits.toml` files), as
+CI does, and fails if any of them fails. `make blocks` runs the block testbenches at every corner and
+records their output in `doc/blocks.txt`. `make crossings` runs them and the filter's lp, bp, notch, swing
+and q5_step testbenches at the crossings of the ranges that the locked corners leave out (`bench/crossings.toml`:
+ss and ff at the other temperature, ff at 85 C on 1.62 V, and the passives' corners against the
+transistors') into `doc/crossings.txt`, which CI does not run. `make readme` rewrites the results table
+above from the last sign-off run, and `make layout-plot` redraws the layout pictures. `make datasheet`
+rewrites the datasheet's tables and plots from the last sign-off run, the yield run (`make yield`) and
+`make lp-schematic`, which runs the lowpass at every corner with every cell on its schematic and
+records it in `doc/lp_schematic.txt`. `make swing-range` sweeps the input level of every mode at the
+slow corner, and of the bandpass at Q 5, into `doc/swing_range.txt`, from which the datasheet states
+each mode's input range.
 
 | Folder | Contents |
 |---|---|
 | circuit | one SPICE subcircuit per block: bias, ddcc, core, buffer, and the filter top biquad |
-| layout | the script that draws the core, and the one that renders its picture |
-| bench | ngspice testbenches of the filter, and block testbenches in bench/blocks |
+| layout | the scripts that draw the conveyor and the core, and the one that renders their pictures |
+| bench | ngspice testbenches of the filter, block testbenches in bench/blocks, and the drawn cells' own in bench/core and bench/ddcc |
 | biquad | Python measurement code run after each testbench, and the README table |
-| signoff | the sign-off configurations of the filter and of the drawn core, the specification's limits and the open items |
+| signoff | the sign-off configurations of the filter, the drawn conveyor and the drawn core, the specification's limits and the open items |
 | doc | design review, design notes, block records |
-| tests | pytest tests, hand-made inputs in tests/cases, planted faults in tests/faults (R1 returned to vss, one R3b unit bypassed in the layout) |
+| tests | pytest tests, hand-made inputs in tests/cases, planted faults in tests/faults (R1 returned to vss, one R3b unit bypassed in the layout, the DDCC's Z driver drawn narrower than its X twin, one finger of the conveyor's input device drained into the wrong side of the mirror in the layout) |

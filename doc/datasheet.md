@@ -10,12 +10,26 @@ filter needs no clock and no trim, and its bias comes from one 10 uA reference c
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, gate loads of about 17 fF each |
+| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, each on a conveyor's y input (below), 0.3 Vpp in every mode but the allpass (0.18 Vpp), see Input range |
 | vout | output | filter output, drives 2 pF and 50 kOhm |
 | vcm | input | common-mode reference, 0.9 V, buffered on chip to vref |
 | q5 | input | CMOS level, low: Q 0.707, high: Q 5 |
 | ibias | input | bias current, 10 uA into the pin |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+Each signal input is the gate of a conveyor's input pair, so it loads the source with the capacitance
+below and draws no DC current.
+
+<!-- input capacitance: written by make datasheet -->
+| Pin | Conveyor input | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| vin1 | CC1 y2 | 56.2 | 55.7 | 57.5 | fF |
+| vin2 | CC2 y1 | 63.9 | 61.7 | 67.7 | fF |
+| vin3 | CC3 y1, q5 low | 60.1 | 58.6 | 62.9 | fF |
+| vin3 | CC3 y1, q5 high | 55.1 | 54.7 | 56.6 | fF |
+
+Each figure is the y input capacitance that the `model` bench fits to the ddcc's extracted layout in the sign-off run of 2026-12-24 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), 54.7 to 67.7 fF in all.
+<!-- end of input capacitance -->
 
 ## Modes
 
@@ -43,44 +57,58 @@ testbench), so that all three inputs see the same offset and noise.
 
 ## Key parameters
 
-The table is written by `make datasheet` from the last `signoff run signoff/biquad.toml`. The corners
-are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap
-low). Every row but model_f0 comes from the filter with the bias, CC1, CC3 and both buffers on their
-schematics and the core from its extracted layout. model_f0 compares the conveyor model's filter with
-that transistor filter. f0 is untrimmed and follows the passives, so the stretch row of +-15% is not
-met. Crossings of the ranges beyond these corners are recorded in `doc/crossings.txt`.
+`make datasheet` writes the table from the last `signoff run signoff/biquad.toml`, and the line that
+heads it names the runs it was taken from, their date and their netlists. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
+and fast (ff, 1.98 V, 85 C, res and cap low), and a row that the specification states at one corner
+has its figure under that corner alone. The Source column names the netlist of each row. model_f0
+compares the conveyor model's filter with the transistor filter. f0 is untrimmed and follows the
+passives, so the stretch row of +-15% is not met. Crossings of the ranges beyond these corners are
+recorded in `doc/crossings.txt`.
 
 <!-- key parameters: written by make datasheet -->
-| Row | Parameter | Min | Typ | Max | Unit | Corners | Source |
-|---|---|---|---|---|---|---|---|
-| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.7679 | 0.9398 | 1.183 | MHz | tt, slow, fast | schematic, core extracted |
-| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.7679 | 0.9398 | 1.183 | MHz | tt, slow, fast | schematic, core extracted |
-| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.977 | 4.977 | 5.043 |  | tt, slow, fast | schematic, core extracted |
-| lp_mismatch | Share of 40 mismatch samples at slow, 1.62 V, whose lowpass DC gain is within 0 dB +-0.5 dB and Q within 0.7071 +-15% |  | 1 |  |  | slow, mean of 40 samples | schematic, core extracted |
-| thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -55.55 | -51.28 | -48.89 | dBc | tt, slow, fast | schematic, core extracted |
-| thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -55.55 | -51.28 | -48.89 | dBc | tt, slow, fast | schematic, core extracted |
-| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 35.54 | 35.54 | 38.9 | dB | tt, slow, fast | schematic, core extracted |
-| noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise |  | 131.5 |  | uVrms | tt | schematic, core extracted |
-| power | Power from the supply and the reference current, at rest after a supply ramp |  | 1.342 |  | mW | tt | schematic, core extracted |
-| modes_typical | Whole filter on transistors: modes of five (lowpass, bandpass, highpass, notch, allpass) whose response has its shape, typical |  | 5 |  |  | tt | schematic, core extracted |
-| modes_corners | Whole filter on transistors: modes of five whose response has its shape, every corner | 5 | 5 | 5 |  | tt, slow, fast | schematic, core extracted |
-| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 52.42 | 60.37 | 69.44 | deg | tt, slow, fast | schematic, core extracted |
-| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 0.3546 | 0.6236 | 0.811 | % | tt, slow, fast | model against schematic, core extracted |
+From the sign-off run of 2026-12-24 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias and buffer on their schematics.
+
+| Row | Parameter | tt | slow | fast | Unit | Source |
+|---|---|---|---|---|---|---|
+| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.9351 | 0.765 | 1.181 | MHz | schematic, core and ddcc extracted |
+| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.9351 | 0.765 | 1.181 | MHz | schematic, core and ddcc extracted |
+| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.984 | 4.991 | 5.137 |  | schematic, core and ddcc extracted |
+| lp_mismatch | Share of 40 mismatch samples at slow, 1.62 V, whose lowpass DC gain is within 0 dB +-0.5 dB and Q within 0.7071 +-15% |  | 1 (mean of 40 samples) |  |  | schematic, core and ddcc extracted |
+| thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -51.36 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
+| thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -51.36 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
+| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 36.09 | 40.49 | 33.39 | dB | schematic, core and ddcc extracted |
+| noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise | 132.1 |  |  | uVrms | schematic, core and ddcc extracted |
+| power | Power from the supply and the reference current, at rest after a supply ramp | 1.351 |  |  | mW | schematic, core and ddcc extracted |
+| modes_typical | Whole filter on transistors: modes of five (lowpass, bandpass, highpass, notch, allpass) whose response has its shape, typical | 5 |  |  |  | schematic, core and ddcc extracted |
+| modes_corners | Whole filter on transistors: modes of five whose response has its shape, every corner | 5 | 5 | 5 |  | schematic, core and ddcc extracted |
+| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 64.43 | 78.48 | 51.84 | deg | schematic, core and ddcc extracted |
+| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 2.133 | 1.814 | 2.459 | % | model against schematic, core and ddcc extracted |
+| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.91 | -44.29 | -39.23 | dBc | schematic, core and ddcc extracted |
+| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 14.51 | 16.37 | 12.26 | mV | schematic, core and ddcc extracted |
+| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.03789 | 0.03899 | 0.2943 | us | schematic, core and ddcc extracted |
 <!-- end of key parameters -->
 
-## Bandpass input range
+## Input range
 
-With q5 high the node v2 swings 7.07 times the input at f0, and the pairs of CC1 and CC3 see about 8
-times it. `make bp-range` drives the bandpass at its own centre frequency at the slow corner with the
-core extracted, and records THD at vout against the level at the source (`doc/bp_range.txt`, run on
-2026-12-24).
+Each mode is rated at 0.3 Vpp at the source but the allpass, which is rated at 0.18 Vpp, because it
+doubles v1, v2 and the X nodes of CC1 and CC2. The `swing` row holds each mode at its rated level, at
+the lowpass f0 of the corner (the notch at 2 f0), to THD of at most -46 dBc at every corner. `make
+swing-range` drives each mode at the slow corner with rising levels, and the bandpass at Q 5 at its own
+centre frequency, and records THD at vout against the level at the source. The range of a mode ends
+below the first level that misses -46 dBc.
 
-| Input level | 20 | 40 | 70 | 100 | mVpp |
-|---|---|---|---|---|---|
-| THD | -51.3 | -43.5 | -33.9 | -29.8 | dBc |
+<!-- input range: written by make datasheet -->
+| Mode | Frequency | Largest input for -46 dBc | THD at that level | THD at 0.3 Vpp |
+|---|---|---|---|---|
+| Lowpass | 0.763 MHz | 500 mVpp | -49.8 dBc | -58.0 dBc |
+| Bandpass | 0.763 MHz | 400 mVpp | -47.7 dBc | -49.6 dBc |
+| Highpass | 0.763 MHz | 250 mVpp | -47.6 dBc | -44.3 dBc |
+| Notch | 1.526 MHz | 300 mVpp | -47.5 dBc | -47.5 dBc |
+| Allpass | 0.763 MHz | 150 mVpp | -48.0 dBc | -32.3 dBc |
+| Bandpass, q5 high | 0.758 MHz | 50 mVpp | -46.9 dBc | beyond the sweep |
 
-The input range at Q 5 with THD at most -46 dBc is 20 mVpp, at a centre frequency of 0.763 MHz. The
-second harmonic dominates. Signals that need a larger range must use q5 low.
+From `make swing-range` of 2026-12-24 (`doc/swing_range.txt`), slow corner, every conveyor and the core extracted, q5 low but in the last row, levels at the source.
+<!-- end of input range -->
 
 ## Conveyor model
 
@@ -92,26 +120,37 @@ buffers stay transistors in the model's filter. The `model` bench fits the param
 CC3 from block runs at the corner in question, each conveyor with its own X load, and compares the
 lowpass f0 of the filter built from them with that of the transistor filter.
 
-| Corner | Transistor f0 | Model f0 | Error | Model bandpass Q |
-|---|---|---|---|---|
-| tt | 0.9398 MHz | 0.9456 MHz | 0.62% | 4.87 |
-| slow | 0.7679 MHz | 0.7741 MHz | 0.81% | 5.02 |
-| fast | 1.1828 MHz | 1.1870 MHz | 0.35% | 4.75 |
+The table below is written by `make datasheet` from the `model` bench of the last sign-off run and
+from `make lp-schematic`. It sets the model's lowpass f0 against the transistor filter that the
+model_f0 row uses, whose drawn cells are extracted, and against the same filter with every cell on its
+schematic.
 
-These figures are from `signoff sim signoff/biquad.toml model` at each corner on 2026-12-24. About
-0.5% of each error is the core's extraction, since the model's filter carries the core's schematic.
+<!-- conveyor model: written by make datasheet -->
+| Corner | Filter, core and ddcc extracted | Filter, schematics | Model's filter | Model against core and ddcc extracted | Model against schematics | Model bandpass Q |
+|---|---|---|---|---|---|---|
+| tt | 0.93512 MHz | 0.93187 MHz | 0.95506 MHz | +2.13% | +2.49% | 5.11 |
+| slow | 0.76503 MHz | 0.7666 MHz | 0.77891 MHz | +1.81% | +1.61% | 5.13 |
+| fast | 1.181 MHz | 1.1668 MHz | 1.21 MHz | +2.46% | +3.70% | 5.3 |
+
+The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-24 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-24 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by -0.20 to +1.22% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.61 to +3.70% from the schematic filter, against +1.81 to +2.46% from the filter that the model_f0 row compares it with.
+<!-- end of conveyor model -->
 
 ## Yield
 
 `make yield` draws the model's parameters and the passives from spreads measured in 200 seeded
 mismatch runs at the slow corner and solves 10,000 samples of the lowpass and of the Q 5 bandpass
-(`doc/yield.md`, seed 7, run on 2026-12-24). Every sample holds the lp_mismatch and bp_q criteria.
-The nearest limit lies 4.1 sigma from the mean lowpass gain and 6.9 sigma from the mean bandpass Q.
-The 40 transistor samples of the sign-off agree with the model's spread of gain and Q within 7%.
+(`doc/yield.md`, seed 7, run on 2026-12-24, every conveyor and the core extracted). Every sample holds
+the lp_mismatch criteria, and 9,988 hold the bp_q criterion. The nearest limit lies 3.9 sigma from the
+mean lowpass gain and 3.3 sigma from the mean bandpass Q. The model's sigmas of gain and Q are 0.90
+and 0.94 times those of the 40 transistor samples of the lp_mismatch row, within one standard error of
+a sigma taken from 40 samples.
 
 ## Plots
 
-Each plot is made by `make datasheet` from the runs' own output, with the core extracted.
+`make datasheet` draws the plots of modes, bandpass, noise and THD from the runs that head the key
+parameters, and the title of each names its netlist. The yield plot is drawn from the samples of
+`make yield`, which solves the conveyor model, whose filter carries the core's schematic, under the
+mismatch spreads of the `model_spread` bench.
 
 ![five modes](modes.png)
 
@@ -123,4 +162,9 @@ Each plot is made by `make datasheet` from the runs' own output, with the core e
 
 ![yield](yield.png)
 
+The last pictures are the drawn layouts of the core (`build/layout/core.gds`) and of the conveyor
+(`build/layout/ddcc.gds`), rendered by `make layout-plot` (`layout/plot.py`, with KLayout).
+
 ![core layout](core_layout.png)
+
+![conveyor layout](ddcc_layout.png)
