@@ -26,21 +26,25 @@ Q_LOWPASS, Q_TOLERANCE = 0.7071, 0.15
 BP_Q_LOW, BP_Q_HIGH = 4.4, 5.6
 
 
-def read_figures(path):
+def parse_figures(text, source):
     """Every line of a bench's own output, as name = number."""
     figures = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         name, equals, value = (part.strip() for part in line.partition("="))
         if not equals or not NUMBER.fullmatch(value):
-            raise MeasureError(f"{path}: line {number} is no figure: {line!r}")
+            raise MeasureError(f"{source}: line {number} is no figure: {line!r}")
         figures[name] = float(value)
     return figures
+
+
+def read_figures(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    return parse_figures(text, path)
 
 
 def sample_runs(folder, bench, log, least=10):
