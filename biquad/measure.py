@@ -310,7 +310,7 @@ CONVEYOR_CLASSES = {
 }
 CLASS_OF = {device: name for name, devices in CONVEYOR_CLASSES.items() for device in devices}
 CONVEYORS = (("xcc1",), ("xcc3",), ("xcore", "xcc2"))
-DRAWN = ("xcc1", "xcc3", "xcore")
+DRAWN = tuple(path[0] for path in CONVEYORS)
 
 # an extracted cell's devices are renumbered (x0, x1, ...), so their class is unknown
 EXTRACTED = re.compile(r"x\d+")
