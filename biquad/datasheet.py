@@ -19,9 +19,11 @@ from PIL import Image, PngImagePlugin
 from biquad import MeasureError, measure, prefixed
 from biquad.post import reading
 from biquad.report import (
-    drawn_cells, library_cells, load_config, netlist_text, read_values, replace_marked, row_source, run_record, source_text, words,
+    drawn_cells, library_cells, limit_text, load_config, netlist_text, read_values, replace_marked, row_source, run_record,
+    source_text, words,
 )
-from biquad.wrdata import read_table, read_text, read_transfer, read_transient
+from biquad.trim import CODES, DEFAULT_CODE, DRIFT_TEMPS, TARGET_HZ, TRIM_TEMP
+from biquad.wrdata import NUMBER, read_table, read_text, read_transfer, read_transient
 from biquad.yield_estimate import parse_figures, read_figures
 
 START = "<!-- key parameters: written by make datasheet -->"
@@ -35,11 +37,23 @@ RANGE_END = "<!-- end of input range -->"
 RANGE_MODES = {"lp": "Lowpass", "bp": "Bandpass", "hp": "Highpass", "notch": "Notch", "ap": "Allpass",
                "bp_q5": "Bandpass, q5 high"}
 RANGE_FIGURES = "Every figure of the run (its post script's output):"
+PSRR_START = "<!-- supply rejection: written by make datasheet -->"
+PSRR_END = "<!-- end of supply rejection -->"
+OFFSET_START = "<!-- output offset: written by make datasheet -->"
+OFFSET_END = "<!-- end of output offset -->"
+SUPPLY_START = "<!-- supply current: written by make datasheet -->"
+SUPPLY_END = "<!-- end of supply current -->"
+TRIM_START = "<!-- trim: written by make datasheet -->"
+TRIM_END = "<!-- end of trim -->"
+CROSSINGS_START = "<!-- trim at the crossings: written by make datasheet -->"
+CROSSINGS_END = "<!-- end of trim at the crossings -->"
 
 CORNERS = ("tt", "slow", "fast")
-PARTS = ("modes", "bp", "noise", "thd", "yield", "table", "model", "inputs", "range")
+PARTS = ("modes", "bp", "noise", "thd", "yield", "table", "model", "inputs", "range", "psrr", "offset", "supply", "trim",
+         "crossings")
 MISSING_SAMPLES = "run make yield first, or leave the yield plot out with --only"
 MISSING_RECORD = "run make lp-schematic"
+MISSING_CROSSINGS = "run make crossings with the trim and trim_drift benches"
 
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -70,6 +84,30 @@ FUNDAMENTAL = 100e3
 PERIODS = 4
 HARMONICS = 10
 SPECTRUM_HIGH = 1.25e6
+
+PSRR_ROWS = {"psrr_1k": "1 kHz", "psrr_100k": "100 kHz"}
+OFFSET_ROW = "offset"
+OFFSET_MEAN_ROW = "offset_mean"
+OFFSET_SIGMA_ROW = "offset_sigma"
+SAMPLED = re.compile(r"(mean|sigma) of (\d+) samples")
+
+# bench, figure, words and unit of each line of the supply current table
+SUPPLY_FIGURES = [
+    ("power", "idd_ua", "Supply current, en high, at rest", "uA"),
+    ("pd", "pd_current_ua", "Supply current, en low", "uA"),
+    ("wake", "wake_us", "Wake-up time, en rising to vout within 1 mV", "us"),
+]
+
+SWEEP_CORNER = "tt"
+SWEEP_PLOT = "trim_f0.png"
+SWEEP_COLUMNS = ["code", "f0_hz", "q"]
+SWEEP_FIGURES = ["step_max_pct", "monotonic", "f0_up_ratio", "f0_down_ratio"]
+TRIM_FIGURES = ["code", "f0_mhz", "err_pct", "default_f0_mhz", "lp_q_code0", "lp_q_code31", "bp_q_code0", "bp_q_code16",
+                "bp_q_code31"]
+DRIFT_FIGURES = ["code", "f0_trim_mhz", "f0_cold_mhz", "err_cold_pct", "f0_hot_mhz", "err_hot_pct"]
+
+# the printed figures carry six digits, so two figures of one run agree to about 1e-5
+SAME_RUN_TOLERANCE = 1e-4
 
 LOWPASS_GAIN_DB = 0.5
 LOWPASS_Q = 0.7071
@@ -526,6 +564,290 @@ def range_section(record_path):
     return "\n".join(lines)
 
 
+# figures that a bench printed at one corner
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def printed_figures(path):
+    """Every name = value line of a bench's log (ngspice's measures and prints, or a script's figures), as text."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: unreadable ({error})") from None
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    return found
+
+
+def bench_figures(run, bench, corner, names):
+    """Named figures of one bench at one corner of a run, each printed exactly once as a number."""
+    folder = corner_folder(run, bench, corner)
+    logs = [folder / log for log in ("command.log", "post.log", "run.log") if (folder / log).is_file()]
+    if not logs:
+        raise ValueError(f"{folder} holds no log: the run has no {bench} bench at {corner}")
+    found = {}
+    for log in logs:
+        for name, values in printed_figures(log).items():
+            found.setdefault(name, []).extend(values)
+
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise ValueError(f"{bench} at {corner} printed {name} {len(values)} times, expected once ({folder})")
+        if not NUMBER.fullmatch(values[0]):
+            raise ValueError(f"{bench} at {corner}: {name} is no number: {values[0]!r} ({folder})")
+        figures[name] = float(values[0])
+    return figures
+
+
+def row_at_corners(values, name):
+    """Value of a row at every corner, and its unit."""
+    found = values.get(name)
+    if not found:
+        raise ValueError(f"the run has no {name} row")
+    missing = [corner for corner in CORNERS if corner not in found or found[corner][0] is None]
+    if missing:
+        raise ValueError(f"{name} has no value at {', '.join(missing)}")
+    units = {found[corner][1] for corner in CORNERS}
+    if len(units) != 1:
+        raise ValueError(f"{name} changes its unit between corners")
+    return {corner: found[corner][0] for corner in CORNERS}, units.pop()
+
+
+def sample_statistic(values, name):
+    """Corner, statistic, sample count, value and unit of a row taken over mismatch samples."""
+    found = values.get(name)
+    if not found:
+        raise ValueError(f"the run has no {name} row")
+    if len(found) != 1:
+        raise ValueError(f"{name} is given at {', '.join(found)}, expected at one corner")
+    (where, (value, unit, _)), = found.items()
+    corner, rest = split_place(name, where)
+    match = SAMPLED.fullmatch(rest)
+    if not match or value is None:
+        raise ValueError(f"{name} at {where!r} is no statistic of samples with a value")
+    return corner, match.group(1), int(match.group(2)), value, unit
+
+
+def corner_header(first, last="Unit"):
+    return [f"| {first} | {' | '.join(CORNERS)} | {last} |", "|---|" + "---|" * len(CORNERS) + "---|"]
+
+
+def spec_named(specs, name):
+    try:
+        return next(spec for spec in specs if spec["name"] == name)
+    except StopIteration:
+        raise ValueError(f"{name} is not among the [[spec]] rows") from None
+
+
+# supply rejection, offset, supply current
+
+
+def psrr_section(specs, values, heading):
+    """Supply rejection at each frequency and corner, with the row's limit."""
+    lines = [f"| Frequency | {' | '.join(CORNERS)} | Limit | Unit |", "|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name, frequency in PSRR_ROWS.items():
+        spec = spec_named(specs, name)
+        found, unit = row_at_corners(values, name)
+        limit = limit_text(spec) + (" (target)" if spec.get("stretch") else "")
+        lines.append(f"| {frequency} | {' | '.join(f'{found[corner]:.3g}' for corner in CORNERS)} | {limit} | {unit} |")
+    return "\n".join([*lines, "", heading])
+
+
+def offset_section(values, heading):
+    """Nominal output offset at every corner, and its mean and standard deviation over mismatch samples."""
+    nominal, unit = row_at_corners(values, OFFSET_ROW)
+    mean_corner, mean_kind, count, mean, mean_unit = sample_statistic(values, OFFSET_MEAN_ROW)
+    sigma_corner, sigma_kind, sigma_count, sigma, sigma_unit = sample_statistic(values, OFFSET_SIGMA_ROW)
+    if (mean_kind, sigma_kind) != ("mean", "sigma"):
+        raise ValueError(f"{OFFSET_MEAN_ROW} and {OFFSET_SIGMA_ROW} hold the {mean_kind} and the {sigma_kind}")
+    if (mean_corner, count, mean_unit) != (sigma_corner, sigma_count, sigma_unit) or mean_unit != unit:
+        raise ValueError(f"{OFFSET_MEAN_ROW} and {OFFSET_SIGMA_ROW} are not of the same samples and unit")
+
+    def sampled(value):
+        return " | ".join(f"{value:.3g}" if corner == mean_corner else "" for corner in CORNERS)
+
+    lines = [
+        *corner_header("Output offset"),
+        f"| Nominal devices | {' | '.join(f'{nominal[corner]:.3g}' for corner in CORNERS)} | {unit} |",
+        f"| Mean of {count} mismatch samples | {sampled(mean)} | {unit} |",
+        f"| Standard deviation of {count} mismatch samples | {sampled(sigma)} | {unit} |",
+        "",
+        f"{heading} The mean and standard deviation of the {count} samples at {mean_corner} place the offset "
+        f"between {mean - 3 * sigma:.3g} and {mean + 3 * sigma:.3g} {unit} at 3 sigma.",
+    ]
+    return "\n".join(lines)
+
+
+def supply_section(run, heading):
+    """Supply current with en high and low, and the wake-up time, at every corner."""
+    lines = corner_header("Parameter")
+    for bench, name, label, unit in SUPPLY_FIGURES:
+        found = [bench_figures(run, bench, corner, [name])[name] for corner in CORNERS]
+        lines.append(f"| {label} | {' | '.join(f'{value:.4g}' for value in found)} | {unit} |")
+    return "\n".join([*lines, "", heading])
+
+
+# trim
+
+
+def read_sweep(path):
+    """Code, f0 and Q of every code, from the sweep.txt that the trim_sweep bench writes."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing: the run has no trim_sweep bench at {SWEEP_CORNER}") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != SWEEP_COLUMNS:
+        raise ValueError(f"{path}: columns {lines[0] if lines else []}, expected {SWEEP_COLUMNS}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(SWEEP_COLUMNS) or not all(NUMBER.fullmatch(field) for field in fields):
+            raise ValueError(f"{path}: line {number} is not a code, an f0 and a Q: {' '.join(fields)!r}")
+        rows.append([float(field) for field in fields])
+    if [row[0] for row in rows] != list(range(CODES)):
+        raise ValueError(f"{path}: codes are not 0 to {CODES - 1} in order")
+    data = np.array(rows)
+    if np.any(data[:, 1] <= 0) or np.any(data[:, 2] <= 0):
+        raise ValueError(f"{path}: an f0 or a Q is not positive")
+    return data[:, 0].astype(int), data[:, 1], data[:, 2]
+
+
+def agree(value, reference):
+    return abs(value / reference - 1) <= SAME_RUN_TOLERANCE
+
+
+def trim_section(run, heading):
+    """Range and steps of the code sweep at tt, and the code that the search finds at every corner, with the sweep's plot."""
+    codes, f0, q = read_sweep(corner_folder(run, "trim_sweep", SWEEP_CORNER) / "sweep.txt")
+    sweep = bench_figures(run, "trim_sweep", SWEEP_CORNER, SWEEP_FIGURES)
+    if not (agree(f0[0] / f0[DEFAULT_CODE], sweep["f0_up_ratio"]) and agree(f0[-1] / f0[DEFAULT_CODE], sweep["f0_down_ratio"])):
+        raise ValueError("the trim_sweep bench's f0 ratios differ from its sweep.txt")
+    searches = {corner: bench_figures(run, "trim", corner, TRIM_FIGURES) for corner in CORNERS}
+    if not agree(searches[SWEEP_CORNER]["default_f0_mhz"] * 1e6, f0[DEFAULT_CODE]):
+        raise ValueError(f"the trim bench's f0 at code {DEFAULT_CODE} differs from the trim_sweep bench's at {SWEEP_CORNER}")
+
+    lines = [f"| Code | Lowpass f0 at {SWEEP_CORNER} | Against code {DEFAULT_CODE} | Lowpass Q |", "|---|---|---|---|"]
+    for code in (0, DEFAULT_CODE, CODES - 1):
+        shift = f"{percent(f0[code], f0[DEFAULT_CODE]):+.1f}%" if code != DEFAULT_CODE else "default"
+        lines.append(f"| {code} | {f0[code] / 1e6:.4g} MHz | {shift} | {q[code]:.3g} |")
+    falls = "falls at every step" if sweep["monotonic"] == 1 else "does not fall at every step"
+    lines += [
+        "",
+        f"From code 0 to code {CODES - 1}, f0 {falls}, and the largest step between neighbouring codes is "
+        f"{sweep['step_max_pct']:.2f}%.",
+        "",
+        f"| Corner | f0 at code {DEFAULT_CODE} | Code found | Trimmed f0 | Against {TARGET_HZ / 1e6:g} MHz "
+        f"| Lowpass Q at codes 0 and {CODES - 1} | Bandpass Q at codes 0, {DEFAULT_CODE} and {CODES - 1} |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, found in searches.items():
+        lines.append(
+            f"| {corner} | {found['default_f0_mhz']:.4g} MHz | {int(found['code'])} | {found['f0_mhz']:.4g} MHz "
+            f"| {found['err_pct']:+.2f}% | {found['lp_q_code0']:.3g}, {found['lp_q_code31']:.3g} "
+            f"| {found['bp_q_code0']:.3g}, {found['bp_q_code16']:.3g}, {found['bp_q_code31']:.3g} |"
+        )
+    return "\n".join([*lines, "", heading, "", f"![lowpass f0 against the trim code]({SWEEP_PLOT})"])
+
+
+def plot_trim(run, source, path):
+    codes, f0, _ = read_sweep(corner_folder(run, "trim_sweep", SWEEP_CORNER) / "sweep.txt")
+    fig, axes = figure(f"Lowpass f0 against the trim code, {SWEEP_CORNER} ({source})")
+    axes.plot(codes, f0 / 1e6, "o-", color=CORNER_COLORS[SWEEP_CORNER], markersize=3, linewidth=1, label="f0")
+    axes.axhline(TARGET_HZ / 1e6, color="tab:red", linestyle="--", linewidth=0.8, label=f"target {TARGET_HZ / 1e6:g} MHz")
+    axes.axvline(DEFAULT_CODE, color="gray", linestyle=":", linewidth=0.8, label=f"default code {DEFAULT_CODE}")
+    axes.set_xlim(-0.5, CODES - 0.5)
+    axes.legend(fontsize=8)
+    finish(fig, axes, path, "Code", "Lowpass f0 (MHz)")
+
+
+# trim at the crossings, from the record of make crossings
+
+
+CROSSINGS_HEADING = re.compile(
+    r"Generated by 'make crossings'(?: on (\d{4}-\d{2}-\d{2}))? \(signoff sim bench/crossings\.toml, "
+    r"with (.+?) where a testbench holds them"
+)
+
+
+def read_crossings(path, benches):
+    """Date (if the heading has one), netlists and each bench's figures at each crossing, from signoff sim's lines."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing; {MISSING_CROSSINGS}") from None
+    heading = CROSSINGS_HEADING.match(text)
+    if not heading:
+        raise ValueError(f"{path}: no heading of make crossings")
+
+    found = {bench: {} for bench in benches}
+    for line in text.splitlines()[1:]:
+        bench, _, rest = line.partition(" ")
+        if bench not in found:
+            continue
+        corner, colon, listing = rest.partition(": ")
+        if not colon or " " in corner:
+            raise ValueError(f"{path}: {line!r} is no line of figures")
+        if corner in found[bench]:
+            raise ValueError(f"{path}: {bench} twice at {corner}")
+        figures = {}
+        for item in listing.split(", "):
+            name, equals, value = item.partition("=")
+            if not equals or not NUMBER.fullmatch(value):
+                raise ValueError(f"{path}: {bench} at {corner}: {item!r} is no figure")
+            figures[name] = float(value)
+        found[bench][corner] = figures
+
+    empty = [bench for bench, runs in found.items() if not runs]
+    if empty:
+        raise ValueError(f"{path} holds no run of {words(empty)}; {MISSING_CROSSINGS}")
+    return heading.group(1), heading.group(2), found
+
+
+def crossing_figures(runs, bench, corner, names):
+    missing = [name for name in names if name not in runs[corner]]
+    if missing:
+        raise ValueError(f"{bench} at {corner} has no {', '.join(missing)}")
+    return runs[corner]
+
+
+def crossings_section(record_path):
+    """Trim search at each crossing of the record, and the drift of a code held from 27 C wherever the record has it."""
+    day, netlists, found = read_crossings(record_path, ["trim", "trim_drift"])
+    lines = [
+        f"| Crossing | f0 at code {DEFAULT_CODE} | Code found | Trimmed f0 | Against {TARGET_HZ / 1e6:g} MHz |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in found["trim"]:
+        figures = crossing_figures(found["trim"], "trim", corner, TRIM_FIGURES)
+        lines.append(
+            f"| {corner} | {figures['default_f0_mhz']:.4g} MHz | {int(figures['code'])} | {figures['f0_mhz']:.4g} MHz "
+            f"| {figures['err_pct']:+.2f}% |"
+        )
+    cold, hot = DRIFT_TEMPS
+    lines += [
+        "",
+        f"| Corner | Code found at {TRIM_TEMP} C | f0 at {TRIM_TEMP} C | f0 at {cold} C | f0 at {hot} C |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in found["trim_drift"]:
+        figures = crossing_figures(found["trim_drift"], "trim_drift", corner, DRIFT_FIGURES)
+        lines.append(
+            f"| {corner} | {int(figures['code'])} | {figures['f0_trim_mhz']:.4g} MHz "
+            f"| {figures['f0_cold_mhz']:.4g} MHz ({figures['err_cold_pct']:+.2f}%) "
+            f"| {figures['f0_hot_mhz']:.4g} MHz ({figures['err_hot_pct']:+.2f}%) |"
+        )
+    dated = f" of {day}" if day else ""
+    lines += ["", f"From `make crossings`{dated} (`doc/crossings.txt`), with {netlists}, no mismatch samples."]
+    return "\n".join(lines)
+
+
 def write_section(document, start, end, text):
     if not replace_marked(document, start, end, text):
         raise ValueError(f"{document} has no markers {start}")
@@ -545,6 +867,7 @@ def main(argv=None):
     parser.add_argument("--samples", default="build/yield/samples.csv", help="samples of the yield run")
     parser.add_argument("--record", default="doc/lp_schematic.txt", help="record of make lp-schematic")
     parser.add_argument("--range", default="doc/swing_range.txt", help="record of make swing-range")
+    parser.add_argument("--crossings", default="doc/crossings.txt", help="record of make crossings")
     parser.add_argument("--config", default="signoff/biquad.toml", help="configuration, with the limits it includes")
     parser.add_argument("--doc", default="doc", help="folder of the plots")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
@@ -562,12 +885,14 @@ def main(argv=None):
             if part == "range":
                 write_section(args.datasheet, RANGE_START, RANGE_END, range_section(args.range))
                 continue
+            if part == "crossings":
+                write_section(args.datasheet, CROSSINGS_START, CROSSINGS_END, crossings_section(args.crossings))
+                continue
             day, verdict = run_record(args.run, Path(args.config).stem)
             run = run_words(args.config, day, verdict)
             values = read_values(Path(args.run) / "spec" / "values.csv")
+            heading = f"From {run}, with {netlist_text(library_cells(args.config), drawn)}."
             if part == "table":
-                cells = library_cells(args.config)
-                heading = f"From {run}, with {netlist_text(cells, drawn)}."
                 write_table(args.datasheet, specs, values, drawn, heading)
             elif part == "model":
                 record = read_schematic_record(args.record, library_cells(args.config))
@@ -576,6 +901,16 @@ def main(argv=None):
                 write_section(args.datasheet, MODEL_START, MODEL_END, model_section(model_figures(args.run), values, record, drawn, run))
             elif part == "inputs":
                 write_section(args.datasheet, INPUTS_START, INPUTS_END, inputs_section(model_figures(args.run), drawn, run))
+            elif part == "psrr":
+                write_section(args.datasheet, PSRR_START, PSRR_END, psrr_section(specs, values, heading))
+            elif part == "offset":
+                write_section(args.datasheet, OFFSET_START, OFFSET_END, offset_section(values, heading))
+            elif part == "supply":
+                write_section(args.datasheet, SUPPLY_START, SUPPLY_END, supply_section(args.run, heading))
+            elif part == "trim":
+                text = trim_section(args.run, heading)
+                plot_trim(args.run, run_source(values, drawn), doc / SWEEP_PLOT)
+                write_section(args.datasheet, TRIM_START, TRIM_END, text)
             else:
                 plots = {"modes": plot_modes, "bp": plot_bandpass, "noise": plot_noise, "thd": plot_thd}
                 plots[part](args.run, run_source(values, drawn), doc / f"{part}.png")

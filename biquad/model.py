@@ -374,7 +374,7 @@ def main(argv=None):
         description="Fit the conveyor model at the corner that signoff gives, and compare its filter with the transistors'.",
     )
     parser.add_argument("--spread", action="store_true", help="block and passive runs only, for the mismatch spreads")
-    parser.add_argument("--cells", default="bias,ddcc,core,buffer", help="cells that the netlist defines")
+    parser.add_argument("--cells", default="bias,ddcc,core,buffer,passives", help="cells that the netlist defines")
     args = parser.parse_args(argv)
 
     try:

@@ -1,5 +1,5 @@
 * two-stage miller amplifier, used as a unity follower
-.subckt buffer inp inn out vbn vdd vss
+.subckt buffer inp inn out vbn vdd vss en
 
 * input pair and tail
 * As the output buffer, inp sits on vz with about 20 kohm behind it. The pair is kept small because
@@ -15,6 +15,7 @@ xload2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.
 * output stage
 xdrive out n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=0.7 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ vsg matches the mirror, gm near 1.3 ms
 xsink out ng vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 120 ua, short for a small gate load on n2
+xparkg n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 $ holds the drive off with en low, small on the miller node
 
 * The sink gate is held at vbn through a large resistor and driven from n2 through a capacitor, so
 * above about 100 kHz both output devices push. The sink is 0.5 um long, which keeps its gate near

@@ -1,5 +1,5 @@
 * drawn core: cc2 with c2, the q resistors and the q5 switch
-.subckt core y1 y2 y3 x xs z vbn vbp vbpc vdd vss r3 rz vref q5
+.subckt core y1 y2 y3 x xs z vbn vbp vbpc vdd vss r3 rz vref q5 c2s
 
 * cc2
 xcc2 y1 y2 y3 x xs z vbn vbp vbpc vdd vss ddcc
@@ -20,7 +20,7 @@ xc2j z c2n sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * c2's bottom plate returns through a triode device biased from a strongly inverted replica. Its
 * on-resistance then spreads over the corners as the followers' lag does, which a resistor cannot
 * (w0loop bench). It carries no dc current, so its vds stays near zero and its gate needs no bootstrap.
-xlead c2n vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=6.1 l=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ about 1.1k at tt, 7.6 deg of lead at f0
+xlead c2n vlg c2s vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ about 0.8k at tt; the trim code's lead device in the passives cell returns c2s to vss
 xleadd vlg vlg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long and narrow, strong inversion tracks the lag best
 xleadp vlg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 4 ua, long so that the supply does not move it
 

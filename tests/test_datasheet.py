@@ -286,7 +286,12 @@ def test_record_older_than_the_run_fails(tmp_path, capsys):
     run = finished_run(tmp_path / "run")
     document = datasheet(tmp_path / "datasheet.md")
     old = record(tmp_path / "lp_schematic.txt", day="2026-12-20")
-    assert main(["--run", str(run), "--datasheet", str(document), "--record", str(old), "--only", "model"]) == 1
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "lp_f0"\nabout = "Lowpass f0"\nmin = 0.75\n')
+    config = tmp_path / "biquad.toml"
+    config.write_text(f'include = "{limits}"\n\n[library]\ncells = ["bias", "ddcc", "core", "buffer"]\n')
+    options = ["--run", str(run), "--datasheet", str(document), "--config", str(config)]
+    assert main([*options, "--record", str(old), "--only", "model"]) == 1
     assert "older than the run of 2026-12-24" in capsys.readouterr().err
     assert "old" in document.read_text()
 

@@ -6,17 +6,17 @@ buffer block: follower error, linearity and supply current
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * output buffer with its load
 vin in 0 {vcm}
-xout in outo outo vbn vdd 0 buffer
+xout in outo outo vbn vdd 0 vdd buffer
 cloado outo 0 2p
 rloado outo 0 50k
 
 * unloaded copy on its own supply for the idle current
 vddq vddq 0 {vdd}
-xidle ref outq outq vbn vddq 0 buffer
+xidle ref outq outq vbn vddq 0 vddq buffer
 vref ref 0 {vcm}
 
 .control

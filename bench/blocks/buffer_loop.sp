@@ -6,38 +6,38 @@ buffer block: loop gain and follower response
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 vref ref 0 {vcm}
 vin in 0 {vin} ac 1
 vhold hold 0 {vin}
 
 * loop broken at the load, output buffer
-xloopo hold innlo outlo vbn vdd 0 buffer
+xloopo hold innlo outlo vbn vdd 0 vdd buffer
 vinjo innlo outlo dc 0 ac 1
 cloado outlo 0 2p
 rloado outlo 0 50k
 
 * loop broken at the load, output buffer fed from vz's 20 kohm
 rsrcs hold ins 20k
-xloops ins innls outls vbn vdd 0 buffer
+xloops ins innls outls vbn vdd 0 vdd buffer
 vinjs innls outls dc 0 ac 1
 cloads outls 0 2p
 rloads outls 0 50k
 
 * loop broken at the load, reference buffer
-xloopr ref innlr outlr vbn vdd 0 buffer
+xloopr ref innlr outlr vbn vdd 0 vdd buffer
 vinjr innlr outlr dc 0 ac 1
 cloadr outlr 0 0.5p
 rloadr outlr ref 5k
 
 * closed follower, output buffer load
-xfollow in outf outf vbn vdd 0 buffer
+xfollow in outf outf vbn vdd 0 vdd buffer
 cloadf outf 0 2p
 rloadf outf 0 50k
 
 * closed follower fed from 20 kohm
 rsrcf in insf 20k
-xfollows insf outfs outfs vbn vdd 0 buffer
+xfollows insf outfs outfs vbn vdd 0 vdd buffer
 cloadfs outfs 0 2p
 rloadfs outfs 0 50k
 

@@ -6,10 +6,10 @@ buffer block: noise as the output buffer
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 vin in 0 {vcm} ac 1
-xdut in out out vbn vdd 0 buffer
+xdut in out out vbn vdd 0 vdd buffer
 cload out 0 2p
 rload out 0 50k
 

@@ -6,11 +6,11 @@ buffer block: closed-loop output impedance as the reference buffer
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 vref ref 0 {vcm}
 
 * filter resistors lumped to about 5 kohm
-xdut ref out out vbn vdd 0 buffer
+xdut ref out out vbn vdd 0 vdd buffer
 rload out ref 5k
 iprobe 0 out dc 0 ac 1
 

@@ -7,13 +7,13 @@ q5 switch and the q resistors in the core
 
 vdd vdd 0 {vdd}
 ib 0 ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 vref vref 0 {vcm}
 vq5 q5 0 {q5on*vdd}
 
 * cc2 idles as a follower of vcm
 vy y 0 {vcm}
-xcore y y y x x z vbn vbp vbpc vdd 0 r3 rz vref q5 core
+xcore y y y x x z vbn vbp vbpc vdd 0 r3 rz vref q5 0 core
 rx x vref 11.85k
 vz z 0 {vcm}
 

@@ -6,7 +6,7 @@ ddcc block: y-to-z phase at 1 MHz under three x loads, x bandwidth, z output res
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 vref ref 0 {vcm}
 vy1 y1 0 dc {vcm} ac 1

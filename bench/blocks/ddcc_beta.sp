@@ -6,7 +6,7 @@ ddcc block: current gain from x to z, z at x or held at 0.9 v
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * x follows y1; z is held at the same voltage
 vref ref 0 {vcm}

@@ -6,7 +6,7 @@ ddcc block: x error over the differential input, supply current
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * the conveyor has its own supply branch
 vsupply vdd supply 0

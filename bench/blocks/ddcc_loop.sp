@@ -6,7 +6,7 @@ ddcc block: follower loop gain, broken at xs, three x loads
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 vref ref 0 {vcm}
 xdut ref ref ref x xs z vbn vbp vbpc vdd 0 ddcc

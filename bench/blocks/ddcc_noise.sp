@@ -6,7 +6,7 @@ ddcc block: input-referred noise from y1 to x
 
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * the bias block is fed a quiet 10 ua, its own noise counts
 vref ref 0 {vcm}

@@ -1,13 +1,17 @@
 w0 loop: phase error of the two integrators at the loop's unity gain, and its parts
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../harness.sp
+.include ../code.sp
 
-xdut vin1 vin2 vin3 vout vcm q5 ibias vdd 0 biquad
+xdut vin1 vin2 vin3 vout vcm q5 ibias vdd 0 en
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ biquad
 
 * z output admittance of a lone conveyor at the filter's x load and z level
 vsref sref 0 {vcm}
 xlone sref sref sref lx lx lz vbnl vbpl vbpcl vdd 0 ddcc
-xlbias ibl vbnl vbpl vbpcl vdd 0 bias
+xlbias ibl vbnl vbpl vbpcl vdd 0 vdd enbl bias
 ibl 0 ibl {ibias}
 rlone lx sref 11.85k
 vlz lz 0 dc {vcm} ac 0

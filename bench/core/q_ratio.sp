@@ -4,13 +4,13 @@ q-setting ratio r3/r4 of the core with q5 high
 
 vdd vdd 0 {vdd}
 ib 0 ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 vref vref 0 {vcm}
 vq5 q5 0 {vdd}
 
 * cc2 idles as a follower of vcm, x loaded by r2 as in the filter
 vy y 0 {vcm}
-xcore y y y x x z vbn vbp vbpc vdd 0 r3 rz vref q5 core
+xcore y y y x x z vbn vbp vbpc vdd 0 r3 rz vref q5 0 core
 xr2 x vref 0 sky130_fd_pr__res_high_po w=1 l=16.49
 vz z 0 {vcm}
 

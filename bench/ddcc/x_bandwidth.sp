@@ -4,7 +4,7 @@ ddcc alone: x follower bandwidth into r2
 
 vdd vdd 0 {vdd}
 ib 0 ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * x follows y1 into r2 returned to vref, z into a held node, as cc2 runs in the filter
 vref ref 0 {vcm}

@@ -6,7 +6,7 @@ conveyor characterisation for the model: cc1, cc2, cc3 with q5 low and high, eac
 
 vdd vdd 0 {vdd}
 ib 0 ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * shared drives, each switched on in its own sweep, with an ammeter into each input
 vy1 y1 0 dc {vcm} ac 0

@@ -1,19 +1,23 @@
 passive values for the model's yield estimate, drawn as in the filter
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuit/bias.sp
+.include ../../circuit/passives.sp
 .param vdd=1.8 ibias=10e-6
 
 vdd vdd 0 {vdd}
 ib 0 ibias {ibias}
-xbias ibias vbn vbp vbpc vdd 0 bias
+xbias ibias vbn vbp vbpc vdd 0 vdd enb bias
 
 * each group hangs from its own 1 v source
-vr1 n1 0 1
-xr1a n1 r1m 0 sky130_fd_pr__res_high_po w=1 l=16.49
-xr1b r1m 0 0 sky130_fd_pr__res_high_po w=1 l=16.49
-
-vr2 n2 0 1
-xr2 n2 0 0 sky130_fd_pr__res_high_po w=1 l=16.49
+* r1, r2 and c1 in the passives cell at the default code, the tap switches at vref, and the code's
+* part of c2's lead
+vref vref 0 0.9
+vr1 n1 vref 1
+vr2 n2 vref 1
+vc1 nc1 0 dc 0 ac 1
+xpass n1 n2 vref nc1
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 c2s vbp vdd 0 passives
 
 vr3a n3a 0 1
 xr3a1 n3a r3m 0 sky130_fd_pr__res_high_po w=1 l=14.2
@@ -38,18 +42,6 @@ vr4 n4 0 1
 xr4a n4 r4m 0 sky130_fd_pr__res_high_po w=1 l=14.2
 xr4b r4m 0 0 sky130_fd_pr__res_high_po w=1 l=14.2
 
-vc1 nc1 0 dc 0 ac 1
-xc1a nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1b nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1c nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1d nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1e nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1f nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1g nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1h nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1i nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xc1j nc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-
 vc2 nc2 0 dc 0 ac 1
 xc2a nc2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc2b nc2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -69,7 +61,7 @@ xrca rca 0 0 sky130_fd_pr__res_high_po w=1 l=28
 vc4 nc4 0 dc 0 ac 1
 xc4 nc4 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 vlead c2n 0 dc 0 ac 1
-xlead c2n vlg 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xlead c2n vlg c2s 0 sky130_fd_pr__nfet_01v8_lvt w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xleadd vlg vlg 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xleadp vlg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -8,7 +8,8 @@ Three Inputs Using Three CCs and Grounding Capacitors", Radioengineering): two D
 ports drive grounded res_high_po resistors, so the X parasitic resistance becomes part of the resistor,
 and whose Z outputs load two grounded cap_mim_m3_1 capacitors. Q is set by the ratio R3/R4 alone and
 the pin q5 switches it between 0.707 and 5. Every "ground" of the paper is the internal reference vref,
-a buffered copy of the 0.9 V common mode.
+a buffered copy of the 0.9 V common mode. R1 and R2 are tapped strings, so a 5-bit code on trim[4:0]
+trims f0 in 32 steps with Q held, and en low powers the filter down.
 
 ```
  vin1 ─────────────┐                  vin2 ───────┐                 vin3 ───────┐
@@ -17,14 +18,16 @@ a buffered copy of the 0.9 V common mode.
               │ X     Z │               │ X        Z │               │ X        Z ├── vz ──► buffer ──► vout
               └─┬─────┬─┘               └─┬────────┬─┘               └─┬────────┬─┘
                R1     C1 (v1)            R2        C2 (v2)            R3        R4
-               vref   vss                vref      vss                vref      vref
+               vref   vss                vref      lead, vss          vref      vref
  vcm ──► buffer ──► vref        ibias ──► bias ──► vbn vbp vbpc (every block)
+ trim[4:0], en ──► trim_ctrl ──► tap0..tap31 ──► passives: taps of R1 and R2, C2's code lead
 ```
 
 f0 = sqrt(G1 G2 / (C1 C2)) / 2 pi and Q = (R3 / R4) sqrt(C2 R2 / (C1 R1)), with C1 = C2 = 20 pF and
-R1 = 2 R2, so Q = 0.7071 R3/R4. At tt R1 is 11.47 kOhm and R2 5.736 kOhm (`r1_kohm` and `r2_kohm` of the
-passives testbench `bench/model/passives.sp`, which the `model_spread` bench runs: `signoff sim
-signoff/biquad.toml model_spread --corner tt --samples 0` on 2026-12-24, the kit's res_high_po model).
+R1 = 2 R2, so Q = 0.7071 R3/R4. At tt and the default code R1 is 11.43 kOhm and R2 5.713 kOhm with the
+tap switch counted (`r1_kohm` and `r2_kohm` of the passives testbench `bench/model/passives.sp`, which the
+`model_spread` bench runs: `signoff sim signoff/biquad.toml model_spread --corner tt --samples 0` on
+2026-12-24, the kit's models).
 
 ## Results
 
@@ -68,8 +71,13 @@ the plots, is `doc/datasheet.md`.
 | vout | output | filter output, drives 2 pF and 50 kOhm |
 | vcm | input | common-mode reference, 0.9 V |
 | q5 | input | low: Q 0.707, high: Q 5 |
-| ibias | input | bias current, 10 uA into the pin |
+| ibias | input | bias current, 10 uA into the pin, opened while en is low |
+| trim[4:0] | input, CMOS | f0 trim code of trim_ctrl, 0 the lowest resistance and highest f0, 10000 (16) untrimmed, which every testbench ties |
+| en | input, CMOS | high: the filter runs with the tap that trim selects closed on each string; low: power-down with every tap open |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+The analog cell takes the decoder's one-hot lines tap0 to tap31 (`circuit/biquad.sp`); its testbenches
+drive them from `.param code` through `bench/code.sp`, which decodes as `trim_ctrl` does.
 
 ## Modes
 
@@ -91,7 +99,9 @@ An unused input is tied to the common mode through the same 1 kOhm source impeda
 | ddcc | two split-tail degenerated nfet_01v8_lvt pairs in weak inversion, cascoded first-stage mirror, class-AB X stage (a 30 uA class-A sink and a push device coupled from the first stage) with boosted cascodes and an identical Z copy, Miller capacitor with a series resistor driven from a follower of X | 131.9 uA |
 | core | CC2 (a ddcc) with C2 and its lead device, R3a, R3b, R4 with a closed copy of the q5 switch, the q5 transmission gate and its inverter, the trims of the Q loop, and the switch that parks C4 on rz while q5 is low | not measured on its own |
 | buffer | two-stage Miller amplifier with a capacitor-coupled push on its output sink | 150.3 uA |
-| biquad | the filter top, not a listed cell: CC1, CC3, R1, R2, C1, the core and two buffers | 740.8 uA in all |
+| passives | R1 and R2 as tapped strings of res_high_po with a native switch on each tap, C1, a triode device for each code in series with C2's lead, and the taps' drivers | not measured on its own |
+| trim_ctrl | the decoder of trim[4:0] and en into tap0 to tap31, SystemVerilog (`rtl/trim_ctrl.sv`) | static |
+| biquad | the filter top, not a listed cell: CC1, CC3, the passives, the core and two buffers | 740.8 uA in all |
 
 The supply currents come from `signoff sim signoff/biquad.toml BENCH --corner tt` on 2026-12-24, for
 the DDCC with its class-AB X stage: `block_idd_ua` of the bias testbench (the block with the 10 uA of
@@ -103,7 +113,9 @@ The followers lag by 10 to 16 ns at tt (3.3 and 5.2 degrees at f0 for CC1 and CC
 which would cost the notch its depth with q5 high. C2's bottom
 plate returns to vss through a triode device biased from a strongly inverted replica, whose
 on-resistance spreads over the corners as the followers' lag does, so the lead it gives both loops
-through C2 cancels the lag at every corner (`w0loop` testbench). A capacitor with a resistor in series
+through C2 cancels the lag at every corner (`w0loop` testbench). Part of that lead is a triode
+device for each trim code in the passives cell, in series with the core's and biased the same way,
+because the lag grows as the strings shorten (see Trim). A capacitor with a resistor in series
 across R3a leads the Q loop alone, and a capacitor across R4, switched in by q5, holds the Q loop when
 q5 is high, and its plate is parked on rz while q5 is low, so that a change of q5 leaves vout within
 20 mV (`q5_step` testbench). R4 returns through a closed copy of the q5 switch, so that R3 and R4 carry the same
@@ -123,10 +135,65 @@ layout-plot` (`layout/plot.py`, with KLayout).
 
 ![core layout](doc/core_layout.png)
 
+## Trim
+
+R1 and R2 are strings of res_high_po in the `passives` cell, each with a fixed part next to X and 31
+segments towards vref. Code k closes tap k of both strings to vref through a native switch
+(nfet_03v3_nvt), whose on-resistance moves little over the corners with its terminals at vref, so
+only one switch on each string carries the signal and R1 stays twice R2 at every code. Segments of
+1.78% of R2 for codes 0 to 7 and 2.35% above keep every step under 3% while the codes span about 1.45
+to 0.75 times the default f0. The followers lag more into a shorter string at a higher f0, so a triode
+lead device for each code, in series with C2's lead device and biased as it is, falls with the code
+and holds Q 5. The lead sits on C2 and not on C1, because a lead on C2 also moves the poles against
+the notch's null (`doc/notes/f0-trim.rst`).
+
+The `trim` testbench (`python3 -m biquad.trim search`) finds the code whose lowpass f0 lies nearest 1
+MHz by bisection on the transistor filter at each corner, and checks the lowpass Q at codes 0 and 31
+and the Q-5 bandpass at codes 0, 16 and 31. `trim_sweep` runs all 32 codes for the steps, and
+`trim_drift` holds the code found at 27 C while the temperature goes to -40 and 85 C. The rows
+trimmed_f0, trim_step, trim_monotonic, trim_q_lp and trim_q_bp are the project's own and are in the
+results table. f0 is trimmed to within 3% at the temperature of the trim; `make crossings` records the
+drift after a trim at 27 C in `doc/crossings.txt`, and the datasheet states it.
+
+## Trim decoder
+
+`trim_ctrl` (`rtl/trim_ctrl.sv`) decodes trim[4:0] into tap0 to tap31, which drive the taps' drivers
+in the passives cell directly, on the same 1.62 to 1.98 V supply. Exactly one tap is high while en is
+high and none while it is low. The decoder is combinational, and a calibration that needs a code
+register would bring a clock. Its testbench (`rtl/trim_ctrl_tb.sv`, the `trim_logic` bench, `make
+trim-logic`) checks every code with en high and low, en edges at several codes, and that no output is
+x or z.
+
+`make trim-flow` (the `trim_flow` bench) places and routes the decoder with OpenROAD-flow-scripts on
+sky130hd (`flow/`, a 60 x 60 um die), timed against a 10 MHz virtual clock with 20 ns budgets at the
+inputs and outputs, on the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty. The kit has no hd
+Liberty above 1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V, and the bench
+also carries the hold slack on in a line from the ff -40 C Liberty at 1.76 and 1.95 V to 1.98 V. The
+routed block's GDS and netlist stay under `build/`. The flow's own `make lvs` stops in KLayout's
+netlist reader with a pin count mismatch, so it is not used. The slack and DRC rows are in the results
+table.
+
+`make cosim` runs the lowpass at tt with trim_ctrl in an ngspice d_cosim instance under Icarus Verilog,
+at codes 4 and 16, against `bench/lp.sp` with its stand-in decoder at the same codes, and records both
+with the date in `doc/cosim.txt`. The outputs of d_cosim stay at zero in the operating point of an ac
+analysis, so the mixed-signal response is fitted from a transient with 21 tones.
+
+## Power-down
+
+en low powers the filter down. The bias cell opens the ibias pin with a series switch, so the host's
+source runs out of headroom instead of pouring its 10 uA into vss, and pulls vbn to vss and vbp and
+vbpc to vdd, which turns off every tail, mirror and output device. vref, v1, v2, x1, x2, and through
+R3 and R4 also x3 and vz, are parked at vdd and vout at vss, and trim_ctrl opens every tap. The `pd`
+testbench feeds ibias from a PMOS source on vdd and counts it in the supply current with en low (row
+pd_current, at most 1 uA at tt, and printed at every corner), and `wake` takes the time from en rising
+until vout stays within 1 mV of its final value (row wake_us, at most 20 us at every corner). The
+`order` testbench brings up vdd, ibias and en in every order (`doc/notes/power-down.rst`).
+
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, Magic, OpenVAF and the sky130A PDK under `$PDK_ROOT`. Magic draws the conveyor and the core (`make layout`)
+ngspice, Magic, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
+Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Magic draws the conveyor and the core (`make layout`)
 and OpenVAF compiles the conveyor model for the `model` and `model_spread` benches (`make model`), both
 part of `make`. `make layout-plot` needs a Python with the klayout module, named by `PYTHON_EXE`. Python
 packages are installed into `build/venv` from `requirements.txt`. Two commands set up and run
@@ -139,8 +206,8 @@ make test     # set up and run the tests of the measurement code
 
 `make` runs each configuration in `signoff/` (every `*.toml` but the locked `*.limits.toml` files), as
 CI does, and fails if any of them fails. `make blocks` runs the block testbenches at every corner and
-records their output in `doc/blocks.txt`. `make crossings` runs them and the filter's lp, bp, notch, swing
-and q5_step testbenches at the crossings of the ranges that the locked corners leave out (`bench/crossings.toml`:
+records their output in `doc/blocks.txt`. `make crossings` runs them and the filter's lp, bp, notch, swing,
+q5_step, trim and trim_drift testbenches at the crossings of the ranges that the locked corners leave out (`bench/crossings.toml`:
 ss and ff at the other temperature, ff at 85 C on 1.62 V, and the passives' corners against the
 transistors') into `doc/crossings.txt`, which CI does not run. `make readme` rewrites the results table
 above from the last sign-off run, and `make layout-plot` redraws the layout pictures. `make datasheet`
@@ -152,10 +219,12 @@ each mode's input range.
 
 | Folder | Contents |
 |---|---|
-| circuit | one SPICE subcircuit per block: bias, ddcc, core, buffer, and the filter top biquad |
+| circuit | one SPICE subcircuit per block: bias, ddcc, core, buffer, passives, and the filter top biquad |
+| rtl | the trim decoder trim_ctrl and its testbench |
+| flow | the OpenROAD flow of the trim decoder on sky130hd |
 | layout | the scripts that draw the conveyor and the core, and the one that renders their pictures |
 | bench | ngspice testbenches of the filter, block testbenches in bench/blocks, and the drawn cells' own in bench/core and bench/ddcc |
 | biquad | Python measurement code run after each testbench, and the README table |
 | signoff | the sign-off configurations of the filter, the drawn conveyor and the drawn core, the specification's limits and the open items |
 | doc | design review, design notes, block records |
-| tests | pytest tests, hand-made inputs in tests/cases, planted faults in tests/faults (R1 returned to vss, one R3b unit bypassed in the layout, the DDCC's Z driver drawn narrower than its X twin, one finger of the conveyor's input device drained into the wrong side of the mirror in the layout) |
+| tests | pytest tests, hand-made inputs in tests/cases, planted faults in tests/faults (R1 returned to vss, one R3b unit bypassed in the layout, the DDCC's Z driver drawn narrower than its X twin, one finger of the conveyor's input device drained into the wrong side of the mirror in the layout, one bit of the trim decoder inverted) |

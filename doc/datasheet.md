@@ -4,7 +4,8 @@ kiebiquadfilter is a 1 MHz universal voltage-mode biquad for the anti-alias stag
 chip on SKY130 (sky130A). Two DVCCs and a DDCC drive grounded res_high_po resistors from their X ports
 and load two grounded cap_mim_m3_1 capacitors from their Z ports. The routing of three high-impedance
 inputs chooses lowpass, bandpass, highpass, notch or allpass, and the pin q5 sets Q to 0.707 or 5. The
-filter needs no clock and no trim, and its bias comes from one 10 uA reference current.
+filter needs no clock, and its bias comes from one 10 uA reference current. A 5-bit code on
+trim[4:0] trims f0 in 32 steps with Q held, and en low powers the filter down.
 
 ## Pins
 
@@ -14,7 +15,9 @@ filter needs no clock and no trim, and its bias comes from one 10 uA reference c
 | vout | output | filter output, drives 2 pF and 50 kOhm |
 | vcm | input | common-mode reference, 0.9 V, buffered on chip to vref |
 | q5 | input | CMOS level, low: Q 0.707, high: Q 5 |
-| ibias | input | bias current, 10 uA into the pin |
+| ibias | input | bias current, 10 uA into the pin, opened while en is low |
+| trim[4:0] | input, CMOS | f0 trim code, 0 the highest f0, 10000 (16) untrimmed, see Trim |
+| en | input, CMOS | high: the filter runs, low: power-down |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 Each signal input is the gate of a conveyor's input pair, so it loads the source with the capacitance
@@ -109,6 +112,70 @@ below the first level that misses -46 dBc.
 
 From `make swing-range` of 2026-12-24 (`doc/swing_range.txt`), slow corner, every conveyor and the core extracted, q5 low but in the last row, levels at the source.
 <!-- end of input range -->
+
+## Supply rejection
+
+The supply rejection is taken from vdd to vout in the lowpass mode at Q 0.707, with every input at vcm
+through its 1 kOhm. The `psrr` testbench adds an AC source of unit size to vdd and reads vout at 1 kHz
+and 100 kHz, so a positive figure in dB is rejection. The specification sets no limit on it, and the
+project's rows give targets that gate nothing.
+
+<!-- supply rejection: written by make datasheet -->
+<!-- end of supply rejection -->
+
+## Output offset
+
+The output offset is vout less vcm in the lowpass mode at Q 0.707, with every input at vcm through its
+1 kOhm, taken from the DC operating point of the `offset` testbench. The operating conditions give vcm
+at 0.9 V alone, so the offset is stated there. The sign-off run takes the nominal devices at every
+corner and 40 seeded mismatch samples at slow.
+
+<!-- output offset: written by make datasheet -->
+<!-- end of output offset -->
+
+## Supply current and power-down
+
+The filter runs while en is high and is powered down while en is low. The running current is that of
+the `power` testbench at rest after a supply ramp, where ibias is fed from an ideal source and is not
+part of the supply current. The current with en low is that of the `pd` testbench, which feeds ibias
+from a PMOS source on vdd, so that the reference current is counted in the supply current. The
+wake-up time runs from en rising until vout stays within 1 mV of its final value, in the lowpass mode
+with q5 low and every input at vcm (`wake` testbench).
+
+<!-- supply current: written by make datasheet -->
+<!-- end of supply current -->
+
+## Trim
+
+The lowpass f0 is trimmed by the 5-bit code on trim[4:0], which closes one of 32 taps on each of the R1
+and R2 strings. Code 16 is the untrimmed default that every other testbench ties, and f0 rises as the
+code falls. The `trim_sweep` testbench runs the lowpass at each of the 32 codes at tt. The `trim`
+testbench searches, at the conditions of each corner, for the code whose lowpass f0 lies nearest
+1 MHz, and it runs the lowpass and the Q-5 bandpass at the ends of the code range.
+
+<!-- trim: written by make datasheet -->
+<!-- end of trim -->
+
+`make crossings` runs the same search at the crossings of the ranges that the locked corners leave
+out. It also runs the drift testbench, which finds the code at 27 C and holds it at -40 and 85 C.
+
+<!-- trim at the crossings: written by make datasheet -->
+<!-- end of trim at the crossings -->
+
+### Trim decoder
+
+trim_ctrl (`rtl/trim_ctrl.sv`) decodes trim[4:0] into the 32 tap lines, with exactly one line high
+while en is high and none while it is low. It is combinational and runs from the filter's own
+1.62 to 1.98 V supply. Its testbench checks every code with en high and low and en edges at several
+codes (row trim_logic_failures). Its place and route with OpenROAD-flow-scripts on sky130hd is timed
+on the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty (rows trim_flow_setup_slack,
+trim_flow_hold_slack and trim_flow_drc in the key parameters). The kit has no sky130hd Liberty above
+1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V.
+
+`make cosim` runs the lowpass at tt with trim_ctrl in an ngspice d_cosim instance and records it with
+its date in `doc/cosim.txt`. On 2026-12-24, with every cell on its schematic, code 4 gave 1.2244 MHz
+through the decoder against 1.2249 MHz with the testbenches' stand-in decoder, and code 16 gave
+0.9412 MHz with both.
 
 ## Conveyor model
 
