@@ -115,13 +115,21 @@ LOWPASS_Q_SPREAD = 0.15
 SAMPLE_COLUMNS = ["sample", "lp_gain_db", "lp_q", "bp_q"]
 
 
+# the netlist that the sign-off names for a command bench's row
+CONFIGURED = "configured"
+
+
 def corner_folder(run, bench, corner):
     return Path(run) / "spec" / bench / corner
 
 
 def run_source(values, drawn):
-    """The netlist of every row of a run, in the words of the README table."""
-    netlists = {entry[2] for row in values.values() for entry in row.values()}
+    """The netlist of every row of a run, in the words of the README table.
+
+    The rows of command benches with no corners (the decoder's testbench and flow) simulate no
+    netlist of the filter, and the sign-off names their source "configured"; they are left out.
+    """
+    netlists = {entry[2] for row in values.values() for entry in row.values()} - {CONFIGURED}
     if len(netlists) != 1:
         raise ValueError(f"the run mixes netlists {sorted(netlists)}")
     return source_text(netlists.pop(), drawn)

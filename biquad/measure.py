@@ -338,19 +338,30 @@ def class_of(inner):
     return "passives_and_switch"
 
 
-def noise_shares(text, top="xdut.xfilter.", group=block_of):
+# ngspice prints a device's noise as the root of its power, and a negative power as nan: the kit's
+# native nfet_03v3_nvt (tnoiMod 1) gives a negative channel noise power in strong inversion
+ROOTLESS = re.compile(r"-?nan")
+
+
+def noise_shares(text, top="xdut.xfilter.", group=block_of, rootless=None):
     """Integrated output noise of each group of devices, from ngspice's noise2 vectors.
 
     Returns the total and a map of group name to its share (root of the sum of squares). The
     group is block_of (devices directly in the filter top, R1 and R2, count as "top") or class_of;
     the testbench's own resistors are "bench". The shares must add up to the total, so a device
-    that was missed fails.
+    that was missed fails. A device printed as nan (a negative power, which has no root) gets no
+    share; its name is appended to the list rootless, if one is given, and the shares of the
+    others must still add up to the total.
     """
     total, shares = None, {}
     for line in text.splitlines():
         name, equals, value = line.partition("=")
         name = name.strip()
         if not equals or not name.startswith("onoise_total"):
+            continue
+        if ROOTLESS.fullmatch(value.strip()) and name != "onoise_total":
+            if not GENERATORS.search(name) and rootless is not None:
+                rootless.append(name.split(".", 1)[-1])
             continue
         if not NUMBER.fullmatch(value.strip()):
             raise MeasureError(f"unreadable noise line {line.strip()!r}")

@@ -284,10 +284,17 @@ def noise(folder):
     path = folder / "noise_parts.txt"
     with reading(path):
         text = read_text(path)
-        total, blocks = measure.noise_shares(text)
+        rootless = []
+        total, blocks = measure.noise_shares(text, rootless=rootless)
         total, classes = measure.noise_shares(text, group=measure.class_of)
     figures = {f"share_{block}_uvrms": 1e6 * value for block, value in sorted(blocks.items())}
     figures.update({f"class_{name}_uvrms": 1e6 * value for name, value in sorted(classes.items())})
+    # devices that ngspice printed as nan have no share; what the total holds beyond the others' is
+    # theirs, in uV squared, and may be negative
+    figures["rootless_devices"] = len(rootless)
+    figures["rootless_power_uv2"] = 1e12 * (total**2 - sum(value**2 for value in blocks.values()))
+    for name in rootless:
+        print(f"note: no noise share for {name}: ngspice prints it as nan, a negative noise power", file=sys.stderr)
     return figures
 
 

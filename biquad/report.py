@@ -166,6 +166,13 @@ def table(specs, values, pending, config="biquad", drawn=()):
             status = "not measured" + (f" (pending: {open_reason})" if open_reason else "")
             lines.append(f"| {name} | {limit_text(spec)} | | | {spec.get('unit', '')} | | | {status} |")
             continue
+        if "min" not in spec and "max" not in spec:
+            # a stretch row with no bound only records its figure, at each place it was taken
+            for where, (value, unit, netlist) in found.items():
+                lines.append(
+                    f"| {name} | none | {value:.4g} | | {unit} | {where} | {row_source(spec, netlist, drawn)} | recorded |"
+                )
+            continue
         where = worst_corner({key: entry[0] for key, entry in found.items()}, spec.get("min"), spec.get("max"))
         value, unit, netlist = found[where]
         met = spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))

@@ -57,10 +57,17 @@ def sample_runs(folder, bench, log, least=10):
 # spreads
 
 def conveyor_spread(runs, name):
-    """Mean and covariance of one instance's parameters over the seeded runs."""
+    """Mean of one instance's parameters over the seeded runs, and the covariance of their relative deviations.
+
+    The parameters span some 24 decades (a Y capacitance of 1e-16 F beside a pole of 3e7 Hz), so a
+    covariance of the raw values loses its small directions to rounding when it is factored, and a
+    draw from it spreads a1 - a2 and the like far wider than the runs do; relative deviations keep
+    every direction at its own scale.
+    """
     rows = [[getattr(model.conveyor_from_figures(run, name), key) for key in FIELDS] for run in runs]
     values = np.array(rows)
-    return values.mean(axis=0), np.cov(values, rowvar=False)
+    mean = values.mean(axis=0)
+    return mean, np.cov(values / mean - 1, rowvar=False)
 
 
 def passive_spread(runs):
@@ -145,7 +152,10 @@ def columns(matrix):
 def estimate(spreads, passives, nominal, count=SAMPLES, seed=SEED):
     """Samples of the lowpass gain and Q and the bandpass Q, moved from the nominal model filter."""
     rng = np.random.default_rng(seed)
-    draws = {name: draw(rng, *spreads[name], count) for name in model.CONVEYORS}
+    draws = {
+        name: spreads[name][0] * (1 + draw(rng, np.zeros(len(spreads[name][0])), spreads[name][1], count))
+        for name in model.CONVEYORS
+    }
     passive_mean, passive_covariance = passives
     values = passive_mean * (1 + draw(rng, np.zeros(len(passive_mean)), passive_covariance, count))
 

@@ -6,7 +6,9 @@
 * drivers, so the select line sees one small gate
 xpa selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 xna selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpb gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* the gate is static, so speed is no concern: 0.42/1 instead of 2/0.15, since 31 of these sit off with
+* vdd across them in use and all 32 with en low, and a 2/0.15 pfet leaks 97 nA at fast (3.1 uA in all)
+xpb gate selb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 xnb gate selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * native switches: vth near zero, so ron is 211 to 235 ohm per 10 um at tt, slow and fast with the
 * terminals at vref, where a 1.8 v lvt pair would need some 150 um and 90 fF of junction to hold ron at slow

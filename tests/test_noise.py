@@ -33,6 +33,31 @@ def test_garbled_value_fails():
         noise_shares(PARTS.replace("= 4.000000e-06\nonoise_total_r.xdut.xfilter.xr1a.rbody_thermal", "= 4.0000x0e-06\nonoise_total_r.xdut.xfilter.xr1a.rbody_thermal"))
 
 
+def test_rootless_device_gets_no_share():
+    # a native switch whose negative noise power ngspice prints as nan, beside the three devices
+    text = PARTS.replace(
+        "inoise_total =",
+        "onoise_total.m.xdut.xfilter.xpass.xt16.xs1.msky130_fd_pr__nfet_03v3_nvt = -nan\n"
+        "onoise_total.m.xdut.xfilter.xpass.xt16.xs1.msky130_fd_pr__nfet_03v3_nvt.id = -nan\n"
+        "inoise_total =",
+    )
+    rootless = []
+    total, shares = noise_shares(text, rootless=rootless)
+    assert shares == pytest.approx({"cc1": 3e-6, "top": 4e-6, "bench": 12e-6})
+    assert rootless == ["m.xdut.xfilter.xpass.xt16.xs1.msky130_fd_pr__nfet_03v3_nvt"]
+
+
+def test_rootless_total_fails():
+    with pytest.raises(MeasureError, match="unreadable"):
+        noise_shares(PARTS.replace("onoise_total = 1.300000e-05", "onoise_total = -nan"))
+
+
+def test_rootless_device_with_a_large_share_fails():
+    # the nan device takes the 12 uV of the bench resistor, so the others no longer add up
+    with pytest.raises(MeasureError, match="add up"):
+        noise_shares(PARTS.replace("onoise_total_r.rs1 = 1.200000e-05", "onoise_total_r.rs1 = nan"))
+
+
 def test_missing_total_fails():
     with pytest.raises(MeasureError, match="onoise_total"):
         noise_shares(PARTS.replace("onoise_total = 1.300000e-05\n", ""))

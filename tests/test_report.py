@@ -37,6 +37,12 @@ def test_worst_corner_in_the_other_order(tmp_path):
     assert found["thd"][5] == "fast"
 
 
+def test_row_without_bound_is_recorded(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ncells,tt,82,,configured\n")
+    found = rows(table([{"name": "cells", "stretch": True}], read_values(tmp_path / "values.csv"), {}))
+    assert found["cells"][1:8] == ["none", "82", "", "", "tt", "configured", "recorded"]
+
+
 def test_garbled_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nthd,tt,-4x7,dBc,schematic\n")
     with pytest.raises(ValueError, match="no number"):

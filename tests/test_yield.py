@@ -85,6 +85,23 @@ def test_read_figures_rejects_other_lines(tmp_path):
         estimate.read_figures(path)
 
 
+def test_conveyor_draws_keep_a_small_difference_beside_large_values():
+    # a1 and a2 follow each other to 1e-4 while fp is 3e7 Hz and the capacitances 1e-16 F; a draw
+    # must keep a1 - a2 at its own spread, which a covariance of the raw values loses to rounding
+    rng = np.random.default_rng(3)
+    runs = []
+    for _ in range(200):
+        common = 1 + 3e-3 * rng.standard_normal()
+        values = {**IDEAL, "rx": 160.0, "lx": 6e-5, "cx": 1.9e-13, "go": 5e-8, "cz": 1e-13, "cy1": 5.8e-14,
+                  "cy2": 5.6e-14, "cy3": 5.1e-14}
+        values.update(a1=common, a2=common + 1e-4 * rng.standard_normal(), fp=3.16e7 * (1 + 5e-3 * rng.standard_normal()))
+        runs.append({f"cc1_{model.figure_name(key)[0]}": model.figure_name(key)[1] * value for key, value in values.items()})
+    mean, covariance = estimate.conveyor_spread(runs, "cc1")
+    draws = mean * (1 + estimate.draw(np.random.default_rng(4), np.zeros(len(mean)), covariance, 20_000))
+    a1, a2 = estimate.FIELDS.index("a1"), estimate.FIELDS.index("a2")
+    assert np.std(draws[:, a1] - draws[:, a2]) == pytest.approx(1e-4, rel=0.2)
+
+
 def test_too_few_samples_fail(tmp_path):
     with pytest.raises(MeasureError, match="0 samples"):
         estimate.sample_runs(tmp_path, "model_spread", "command.log")

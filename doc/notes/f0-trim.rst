@@ -39,6 +39,25 @@ because both devices are barely on at 0.9 V on a 1.62 V supply; holding it under
 150 um and about 90 fF of junction on each tap. The native switch on R2 has about 12 fF off, so the lead
 that the off switches hang on the current-carrying string (design review P2) stays under 0.3 ns at code 31.
 
+Noise of the closed switches: the first sign-off run with the strings failed in the ``noise`` bench's
+post script, which found ``-nan`` for the two closed switches in ngspice's noise parts. Cause: the kit's
+nfet_03v3_nvt model (BSIM4, tnoiMod 1) gives a negative channel noise power in strong inversion, whose
+root ngspice prints as nan; a lone 40/0.5 switch with its gate at 1.8 V and its terminals at 0.9 V gives
+a total of nan, with 10 uV to 5 mV across it, and a 1.8 V lvt device in its place does not. In the
+filter the negative power is too small to turn the total negative. Fix: the post script gives such a
+device no share, names it in a note, and prints their count (``rootless_devices``) and what the total
+holds beyond the other devices' shares (``rootless_power_uv2``); the other shares must still add up to
+the total within 1%. At tt the two switches hold -0.17 uV squared of the 132 uVrms (17,400 uV squared),
+so the noise figure is not moved by them; their true thermal noise is that of some 230 and 115 Ohm in
+series with R1 and R2, which are 11.4 and 5.7 kOhm.
+
+Leakage of the tap drivers: the first ``pd`` runs gave 3.64 uA with en low at fast (ff, 1.98 V, 85 C).
+An operating point at those conditions with every device current saved put 3.10 uA of it in the 32
+drivers that pull the switches' gates up, 2/0.15 pfets that sit off with vdd across them at every open
+tap (97 nA each), and 0.45 uA in the output buffer's drive pfet, whose output is parked at vss. Fix: the
+gate is static, so the pull-up became 0.42/1, and the fast corner came to 0.54 uA in the same operating
+point. The same leakage had flowed with the filter running, at 31 of the 32 taps.
+
 Q 5 against the code
 --------------------
 

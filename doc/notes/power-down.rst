@@ -44,9 +44,9 @@ vss, where its load returns. Every parking device is small and long, since it on
 Runs
 ----
 
-Every figure below is from ``signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0`` on
-2026-12-24, with the conveyors and the core from their extracted layouts and the bias, the buffers and
-the passives on their schematics.
+Every figure below is from the sign-off run ``signoff run signoff/biquad.toml`` of 2026-12-25 (SIGNOFF
+OPEN, with swing_thd open), with the conveyors and the core from their extracted layouts and the bias,
+the buffers and the passives on their schematics.
 
 The ``pd`` testbench feeds ibias from a PMOS mirror whose output device runs from vdd, so the reference
 current is part of the supply current, runs the filter for 20 us and takes the supply current over the
@@ -61,7 +61,7 @@ last 20 us of 180 us with en low.
      - Pin current, en low
    * - tt
      - 9.996 uA
-     - 0.022 uA
+     - 0.0085 uA
      - 2.2 pA
    * - slow
      - 9.970 uA
@@ -69,23 +69,27 @@ last 20 us of 180 us with en low.
      - 1.6 pA
    * - fast
      - 10.014 uA
-     - 3.64 uA
+     - 0.588 uA
      - 18 pA
 
-The row pd_current holds the supply current with en low to 1 uA at tt, as the plan asks, and a
-stretch row prints it at every corner. At fast (ff, 1.98 V, 85 C) it is 3.64 uA, the off-state
-leakage of the filter's devices, and the host's source carries 18 pA of it. The leakage was not broken
-down by device, and no remedy was tried; a header switch on vdd is the one that comes to mind.
+The row pd_current holds the supply current with en low to 1 uA at tt, and a stretch row
+(pd_current_every_corner) holds it to the same 1 uA at every corner. At fast (ff, 1.98 V, 85 C) it is
+0.588 uA of off-state leakage, of which the host's source carries 18 pA, and the output buffer's drive
+pfet, with vout parked at vss, about 0.45 uA (an operating point with every device current saved).
+
+The first runs gave 3.64 uA at fast: 3.10 uA of it leaked through the 32 tap drivers' 2/0.15 pull-up
+pfets, which sit off with vdd across them at every open tap. They drive a static gate, so they became
+0.42/1 (``doc/notes/f0-trim.rst``).
 
 The ``wake`` testbench starts from the settled power-down state, raises en at 5 us and measures the
 time until vout stays within 1 mV of its final value, in the lowpass with q5 low and every input at
-vcm. It takes 11.7 us at tt, 16.5 us at slow and 7.6 us at fast, against 20 us (row wake_us).
+vcm. It takes 11.7 us at tt, 16.5 us at slow and 7.5 us at fast, against 20 us (row wake_us).
 
 The ``order`` testbench brings up vdd, ibias and en in the order that ``.param order`` gives, 20 us
 apart, lets the filter run until 110 us and takes en low again. ibias comes from a PMOS source on a
 host supply that is up from the start, so it can arrive before vdd. At tt (``--at
 order=1,2,3,4,5,6``) every order gave the same state: vout 2.08 mV above vcm while running (rows
-order_run_offset, at most 10 mV), 0.0237 uA with en low, the host's current into the pin counted
+order_run_offset, at most 10 mV), 0.0103 uA with en low, the host's current into the pin counted
 (order_pd_current), and every parked node within 0.013 mV of its rail (order_park_error, at most
 20 mV).
 

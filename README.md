@@ -32,32 +32,54 @@ tap switch counted (`r1_kohm` and `r2_kohm` of the passives testbench `bench/mod
 ## Results
 
 Only `SIGNOFF PASS` from the sign-off command is signed off. A missed row that gates the verdict
-stands in `signoff/pending` with what was tried, and CI prints that list. The two stretch rows
-(lp_f0_15pct and thd_56) gate nothing: the sign-off prints them as notes, and they are not in the
-pending list. `make readme` writes the table below from the last whole sign-off run of the filter and
+stands in `signoff/pending` with what was tried, and CI prints that list. Stretch rows gate
+nothing: the sign-off prints them as notes. The specification's two (lp_f0_15pct and thd_56) are not
+in the pending list; of the project's own, offset_sigma misses its target and is listed there, and
+trim_flow_cells has no bound and only records the decoder's cell count. `make readme` writes the table below from the last whole sign-off run of the filter and
 takes its date from that run's report.
 
 <!-- results: written by make readme -->
-Figures from `signoff run signoff/biquad.toml` of 2026-12-24 (SIGNOFF OPEN), with core and ddcc from their extracted layout and bias and buffer on their schematics, at the worst of the corners tt, slow and fast.
+Figures from `signoff run signoff/biquad.toml` of 2026-12-25 (SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics, at the worst of the corners tt, slow and fast.
 
 | Row | Limit | Worst | Margin | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | at least 0.75, at most 1.25 | 0.765 | +0.015 | MHz | slow | schematic, core and ddcc extracted | met |
-| lp_f0_15pct | at least 0.85, at most 1.15 | 0.765 | -0.085 | MHz | slow | schematic, core and ddcc extracted | missed (stretch) |
-| bp_q | at least 4.4, at most 5.6 | 5.137 | +0.463 |  | fast | schematic, core and ddcc extracted | met |
+| lp_f0 | at least 0.75, at most 1.25 | 0.7664 | +0.0164 | MHz | slow | schematic, core and ddcc extracted | met |
+| lp_f0_15pct | at least 0.85, at most 1.15 | 0.7664 | -0.0836 | MHz | slow | schematic, core and ddcc extracted | missed (stretch) |
+| bp_q | at least 4.4, at most 5.6 | 5.094 | +0.506 |  | fast | schematic, core and ddcc extracted | met |
 | lp_mismatch | at least 0.95 | 1 | +0.05 |  | slow, mean of 40 samples | schematic, core and ddcc extracted | met |
-| thd | at most -46 | -51.36 | +5.36 | dBc | tt | schematic, core and ddcc extracted | met |
-| thd_56 | at most -56 | -51.36 | -4.64 | dBc | tt | schematic, core and ddcc extracted | missed (stretch) |
-| notch_depth | at least 30 | 33.39 | +3.39 | dB | fast | schematic, core and ddcc extracted | met |
-| noise | at most 150 | 132.1 | +17.9 | uVrms | tt | schematic, core and ddcc extracted | met |
-| power | at most 1.5 | 1.351 | +0.149 | mW | tt | schematic, core and ddcc extracted | met |
+| thd | at most -46 | -51.35 | +5.35 | dBc | tt | schematic, core and ddcc extracted | met |
+| thd_56 | at most -56 | -51.35 | -4.65 | dBc | tt | schematic, core and ddcc extracted | missed (stretch) |
+| notch_depth | at least 30 | 34.54 | +4.54 | dB | fast | schematic, core and ddcc extracted | met |
+| noise | at most 150 | 132 | +18 | uVrms | tt | schematic, core and ddcc extracted | met |
+| power | at most 1.5 | 1.36 | +0.14 | mW | tt | schematic, core and ddcc extracted | met |
 | modes_typical | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
 | modes_corners | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
-| stability | at least 45 | 51.84 | +6.84 | deg | fast | schematic, core and ddcc extracted | met |
-| model_f0 | at most 3 | 2.459 | +0.541 | % | fast | model against schematic, core and ddcc extracted | met |
-| swing_thd | at most -46 | -39.23 | -6.77 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
-| q5_glitch | at most 20 | 16.37 | +3.63 | mV | slow | schematic, core and ddcc extracted | met |
-| q5_settle | at most 10 | 0.2943 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
+| stability | at least 45 | 51.74 | +6.74 | deg | fast | schematic, core and ddcc extracted | met |
+| model_f0 | at most 3 | 2.099 | +0.901 | % | fast | model against schematic, core and ddcc extracted | met |
+| swing_thd | at most -46 | -38.86 | -7.14 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
+| q5_glitch | at most 20 | 17.15 | +2.85 | mV | slow | schematic, core and ddcc extracted | met |
+| q5_settle | at most 10 | 0.2936 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
+| trimmed_f0 | at least 0.97, at most 1.03 | 0.9931 | +0.0231 | MHz | fast | schematic, core and ddcc extracted | met |
+| trim_step | at most 3 | 2.608 | +0.392 | % | tt | schematic, core and ddcc extracted | met |
+| trim_monotonic | at least 1 | 1 | +0 |  | tt | schematic, core and ddcc extracted | met |
+| trim_q_lp | at most 15 | 4.048 | +11 | % | fast | schematic, core and ddcc extracted | met |
+| trim_q_bp | at most 6 | 3.107 | +2.89 | % | fast | schematic, core and ddcc extracted | met |
+| trim_logic_failures | at most 0 | 0 | +0 |  | tt | configured | met |
+| trim_flow_setup_slack | at least 0 | 57.49 | +57.5 | ns | tt | configured | met |
+| trim_flow_hold_slack | at least 0 | 0.53 | +0.53 | ns | tt | configured | met |
+| trim_flow_drc | at most 0 | 0 | +0 |  | tt | configured | met |
+| trim_flow_cells | none | 82 | |  | tt | configured | recorded |
+| pd_current | at most 1 | 0.00847 | +0.992 | uA | tt | schematic, core and ddcc extracted | met |
+| pd_current_every_corner | at most 1 | 0.5877 | +0.412 | uA | fast | schematic, core and ddcc extracted | met (stretch) |
+| wake_us | at most 20 | 16.53 | +3.47 | us | slow | schematic, core and ddcc extracted | met |
+| psrr_1k | at least 40 | 54.68 | +14.7 | dB | slow | schematic, core and ddcc extracted | met (stretch) |
+| psrr_100k | at least 30 | 36.05 | +6.05 | dB | tt | schematic, core and ddcc extracted | met (stretch) |
+| offset | at least -10, at most 10 | 3.68 | +6.32 | mV | fast | schematic, core and ddcc extracted | met (stretch) |
+| offset_mean | at least -10, at most 10 | 1.409 | +8.59 | mV | slow, mean of 40 samples | schematic, core and ddcc extracted | met (stretch) |
+| offset_sigma | at most 10 | 16.5 | -6.5 | mV | slow, sigma of 40 samples | schematic, core and ddcc extracted | missed (stretch) |
+| order_run_offset | at most 10 | 2.077 | +7.92 | mV | tt order=2 | schematic, core and ddcc extracted | met |
+| order_pd_current | at most 1 | 0.01033 | +0.99 | uA | tt order=2 | schematic, core and ddcc extracted | met |
+| order_park_error | at most 20 | 0.01291 | +20 | mV | tt order=3 | schematic, core and ddcc extracted | met |
 <!-- end of results -->
 
 The datasheet, with the key parameters over the corners, the conveyor model, the yield estimate and
@@ -101,9 +123,9 @@ An unused input is tied to the common mode through the same 1 kOhm source impeda
 | buffer | two-stage Miller amplifier with a capacitor-coupled push on its output sink | 150.3 uA |
 | passives | R1 and R2 as tapped strings of res_high_po with a native switch on each tap, C1, a triode device for each code in series with C2's lead, and the taps' drivers | not measured on its own |
 | trim_ctrl | the decoder of trim[4:0] and en into tap0 to tap31, SystemVerilog (`rtl/trim_ctrl.sv`) | static |
-| biquad | the filter top, not a listed cell: CC1, CC3, the passives, the core and two buffers | 740.8 uA in all |
+| biquad | the filter top, not a listed cell: CC1, CC3, the passives, the core and two buffers | 745.3 uA in all |
 
-The supply currents come from `signoff sim signoff/biquad.toml BENCH --corner tt` on 2026-12-24, for
+The supply currents come from `signoff sim signoff/biquad.toml BENCH --corner tt` on 2026-12-25, for
 the DDCC with its class-AB X stage: `block_idd_ua` of the bias testbench (the block with the 10 uA of
 ibias drawn from vdd, less the testbench's own PMOS copy), `idd_ua` of the ddcc_dc and buffer_dc block
 testbenches (`make blocks`, `doc/blocks.txt`, the ddcc extracted), and `idd_ua` of the power testbench

@@ -121,6 +121,12 @@ and 100 kHz, so a positive figure in dB is rejection. The specification sets no 
 project's rows give targets that gate nothing.
 
 <!-- supply rejection: written by make datasheet -->
+| Frequency | tt | slow | fast | Limit | Unit |
+|---|---|---|---|---|---|
+| 1 kHz | 64.8 | 54.7 | 63.3 | at least 40 (target) | dB |
+| 100 kHz | 36.1 | 36.3 | 37.6 | at least 30 (target) | dB |
+
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 <!-- end of supply rejection -->
 
 ## Output offset
@@ -131,6 +137,13 @@ at 0.9 V alone, so the offset is stated there. The sign-off run takes the nomina
 corner and 40 seeded mismatch samples at slow.
 
 <!-- output offset: written by make datasheet -->
+| Output offset | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Nominal devices | 2.08 | -0.492 | 3.68 | mV |
+| Mean of 40 mismatch samples |  | 1.41 |  | mV |
+| Standard deviation of 40 mismatch samples |  | 16.5 |  | mV |
+
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics. The mean and standard deviation of the 40 samples at slow place the offset between -48.1 and 50.9 mV at 3 sigma.
 <!-- end of output offset -->
 
 ## Supply current and power-down
@@ -154,6 +167,23 @@ testbench searches, at the conditions of each corner, for the code whose lowpass
 1 MHz, and it runs the lowpass and the Q-5 bandpass at the ends of the code range.
 
 <!-- trim: written by make datasheet -->
+| Code | Lowpass f0 at tt | Against code 16 | Lowpass Q |
+|---|---|---|---|
+| 0 | 1.358 MHz | +44.6% | 0.732 |
+| 16 | 0.939 MHz | default | 0.725 |
+| 31 | 0.7043 MHz | -25.0% | 0.721 |
+
+From code 0 to code 31, f0 falls at every step, and the largest step between neighbouring codes is 2.61%.
+
+| Corner | f0 at code 16 | Code found | Trimmed f0 | Against 1 MHz | Lowpass Q at codes 0 and 31 | Bandpass Q at codes 0, 16 and 31 |
+|---|---|---|---|---|---|---|
+| tt | 0.939 MHz | 13 | 1.006 MHz | +0.57% | 0.732, 0.721 | 4.85, 4.98, 4.95 |
+| slow | 0.7664 MHz | 5 | 0.9934 MHz | -0.66% | 0.735, 0.72 | 5, 5.01, 4.92 |
+| fast | 1.187 MHz | 25 | 0.9931 MHz | -0.69% | 0.736, 0.725 | 5.16, 5.09, 5.04 |
+
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
+
+![lowpass f0 against the trim code](trim_f0.png)
 <!-- end of trim -->
 
 `make crossings` runs the same search at the crossings of the ranges that the locked corners leave
@@ -206,11 +236,15 @@ The extracted and model columns are the lp_f0 row and the `model` bench of the s
 
 `make yield` draws the model's parameters and the passives from spreads measured in 200 seeded
 mismatch runs at the slow corner and solves 10,000 samples of the lowpass and of the Q 5 bandpass
-(`doc/yield.md`, seed 7, run on 2026-12-24, every conveyor and the core extracted). Every sample holds
-the lp_mismatch criteria, and 9,988 hold the bp_q criterion. The nearest limit lies 3.9 sigma from the
-mean lowpass gain and 3.3 sigma from the mean bandpass Q. The model's sigmas of gain and Q are 0.90
-and 0.94 times those of the 40 transistor samples of the lp_mismatch row, within one standard error of
-a sigma taken from 40 samples.
+(`doc/yield.md`, seed 7, run on 2026-12-25, the conveyors and the core extracted and the bias, the
+buffers and the passives on their schematics). 9,999 samples hold the lp_mismatch criteria and every
+one holds the bp_q criterion. The nearest limit lies 3.7 sigma from the mean lowpass gain and 5.7
+sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 0.85 times that of the 40
+transistor samples of the lp_mismatch row, 1.3 standard errors of a 40-sample sigma apart, and its
+sigma of the lowpass Q is 0.75 times theirs, 2.2 standard errors apart, so the model understates the
+spread of Q. The closed form on the 200 measured parameter sets gives the same Q spread as the draws,
+so the gap lies in what the model leaves out, such as the bias and buffers' mismatch
+(`doc/notes/yield-draws.rst`).
 
 ## Plots
 
