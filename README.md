@@ -35,7 +35,8 @@ Only `SIGNOFF PASS` from the sign-off command is signed off. A missed row that g
 stands in `signoff/pending` with what was tried, and CI prints that list. Stretch rows gate
 nothing: the sign-off prints them as notes. The specification's two (lp_f0_15pct and thd_56) are not
 in the pending list; of the project's own, offset_sigma misses its target and is listed there, and
-trim_flow_cells has no bound and only records the decoder's cell count. `make readme` writes the table below from the last whole sign-off run of the filter and
+trim_flow_cells and supply_current have no bound and only record the decoder's cell count and the
+supply current with en high at every corner. `make readme` writes the table below from the last whole sign-off run of the filter and
 takes its date from that run's report.
 
 <!-- results: written by make readme -->
@@ -71,6 +72,9 @@ Figures from `signoff run signoff/biquad.toml` of 2026-12-25 (SIGNOFF OPEN), wit
 | trim_flow_cells | none | 82 | |  | tt | configured | recorded |
 | pd_current | at most 1 | 0.00847 | +0.992 | uA | tt | schematic, core and ddcc extracted | met |
 | pd_current_every_corner | at most 1 | 0.5877 | +0.412 | uA | fast | schematic, core and ddcc extracted | met (stretch) |
+| supply_current | none | 745.3 | | uA | tt | schematic, core and ddcc extracted | recorded |
+| supply_current | none | 763.9 | | uA | slow | schematic, core and ddcc extracted | recorded |
+| supply_current | none | 740.1 | | uA | fast | schematic, core and ddcc extracted | recorded |
 | wake_us | at most 20 | 16.53 | +3.47 | us | slow | schematic, core and ddcc extracted | met |
 | psrr_1k | at least 40 | 54.68 | +14.7 | dB | slow | schematic, core and ddcc extracted | met (stretch) |
 | psrr_100k | at least 30 | 36.05 | +6.05 | dB | tt | schematic, core and ddcc extracted | met (stretch) |
