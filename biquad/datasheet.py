@@ -17,6 +17,7 @@ import numpy as np
 from PIL import Image, PngImagePlugin
 
 from biquad import MeasureError, measure, prefixed
+from biquad.corners import worst_corner
 from biquad.post import reading
 from biquad.report import (
     drawn_cells, library_cells, limit_text, load_config, netlist_text, read_values, replace_marked, row_source, run_record,
@@ -222,7 +223,8 @@ def read_density(path):
     """Frequency, total density and density of each block, from the noise1 vectors of bench/noise.sp."""
     with reading(path):
         header = read_text(path).split("\n", 1)[0].split()
-        header, data = read_table(path, "frequency", len(header))
+        # a device's column may hold nan where ngspice found a negative noise power (measure.noise_shares)
+        header, data = read_table(path, "frequency", len(header), rootless=lambda name: name.startswith("onoise.m."))
         columns = [index for index, name in enumerate(header) if name.startswith("onoise")]
         if header.count("onoise_spectrum") != 1:
             raise MeasureError("no onoise_spectrum")
@@ -391,11 +393,23 @@ def key_parameters(specs, values, drawn=()):
             raise ValueError(f"{name} has no value at {', '.join(empty)}")
 
         cells = dict.fromkeys(CORNERS, "")
-        for where, entry in found.items():
-            corner, rest = split_place(name, where)
-            if cells[corner]:
-                raise ValueError(f"{name} is given twice at {corner}")
-            cells[corner] = f"{entry[0]:.4g}" + (f" ({rest})" if rest else "")
+        if "at" in spec:
+            # a row run at several values of a bench parameter ('tt order=3'): the worst of them at each corner
+            groups = {}
+            for where, entry in found.items():
+                corner, _, setting = where.partition(" ")
+                if corner not in CORNERS or not setting:
+                    raise ValueError(f"{name} is given at {where!r}, not at a setting of one of {', '.join(CORNERS)}")
+                groups.setdefault(corner, {})[setting] = entry[0]
+            for corner, settings in groups.items():
+                worst = worst_corner(settings, spec.get("min"), spec.get("max"))
+                cells[corner] = f"{settings[worst]:.4g} (worst of {len(settings)}, at {worst})"
+        else:
+            for where, entry in found.items():
+                corner, rest = split_place(name, where)
+                if cells[corner]:
+                    raise ValueError(f"{name} is given twice at {corner}")
+                cells[corner] = f"{entry[0]:.4g}" + (f" ({rest})" if rest else "")
 
         expected = [corner for corner in CORNERS if corner in spec.get("corners", CORNERS)]
         given = [corner for corner in CORNERS if cells[corner]]

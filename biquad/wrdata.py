@@ -16,7 +16,12 @@ def read_text(path):
         raise MeasureError(f"unreadable ({error})") from None
 
 
-def read_table(path, scale, columns):
+# ngspice writes a negative noise power's root as nan
+ROOTLESS = re.compile(r"-?nan")
+
+
+def read_table(path, scale, columns, rootless=None):
+    """Header and rows of a wrdata file; rootless(name), if given, names the columns that may hold nan."""
     text = read_text(path)
 
     # wrdata ends every line with a newline, so a file without one was cut mid-line
@@ -31,20 +36,21 @@ def read_table(path, scale, columns):
     if len(header) != columns:
         raise MeasureError(f"header names {len(header)} columns, expected {columns}")
 
+    may_be_nan = np.array([bool(rootless and rootless(name)) for name in header])
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != columns:
             raise MeasureError(f"line {number} has {len(fields)} fields, expected {columns}")
-        for field in fields:
-            if not NUMBER.fullmatch(field):
+        for field, nan_allowed in zip(fields, may_be_nan):
+            if not NUMBER.fullmatch(field) and not (nan_allowed and ROOTLESS.fullmatch(field)):
                 raise MeasureError(f"line {number}: {field!r} is not a number")
         rows.append([float(field) for field in fields])
     if len(rows) < 2:
         raise MeasureError(f"{len(rows)} points")
 
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    if not np.all(np.isfinite(data[:, ~may_be_nan])) or np.any(np.isinf(data[:, may_be_nan])):
         raise MeasureError("values out of range")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{scale} is not strictly increasing")

@@ -46,6 +46,16 @@ def test_key_parameters_at_one_corner_stand_under_it():
     assert found["lp_mismatch"][2:5] == ["", "0.975 (mean of 40 samples)", ""]
 
 
+def test_key_parameters_of_a_row_at_several_settings(tmp_path):
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "run_offset,tt order=1,2.0,mV,schematic\nrun_offset,tt order=2,-3.5,mV,schematic\nrun_offset,tt order=3,2.5,mV,schematic\n"
+    )
+    spec = {"name": "run_offset", "about": "Offset", "min": -10, "max": 10, "corners": ["tt"], "at": {"order": [1, 2, 3]}}
+    found = rows(key_parameters([spec], read_values(tmp_path / "values.csv")))
+    assert found["run_offset"][2:6] == ["-3.5 (worst of 3, at order=2)", "", "", "mV"]
+
+
 def test_key_parameters_refuse_gaps(tmp_path):
     text = (CASES / "values_datasheet.csv").read_text()
     (tmp_path / "values.csv").write_text(text.replace("thd,slow,-55.5", "thd,slow,"))
@@ -107,6 +117,23 @@ def test_truncated_density_fails(tmp_path):
     path = density_file(tmp_path / "noise_density.txt")
     path.write_text(path.read_text()[:-20])
     with pytest.raises(MeasureError, match="noise_density.txt: ends mid-line"):
+        read_density(path)
+
+
+def test_density_with_a_rootless_switch(tmp_path):
+    # a tap switch whose negative noise power ngspice writes as nan: it gets no share, and a nan in
+    # the total or the frequency still fails
+    path = density_file(tmp_path / "noise_density.txt")
+    lines = path.read_text().splitlines()
+    switch = "onoise.m.xdut.xfilter.xpass.xt16.xs2.msky130_fd_pr__nfet_03v3_nvt"
+    path.write_text("\n".join([lines[0] + " " + switch] + [line + " -nan" for line in lines[1:]]) + "\n")
+    frequency, total, blocks = read_density(path)
+    assert set(blocks) == {"cc1", "core", "bench"}
+    assert total == pytest.approx(np.full(4, 13e-9))
+    fields = lines[1].split()
+    fields[-1] = "nan"
+    path.write_text("\n".join([lines[0], " ".join(fields)] + lines[2:]) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
         read_density(path)
 
 

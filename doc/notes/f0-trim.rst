@@ -47,12 +47,14 @@ a total of nan, with 10 uV to 5 mV across it, and a 1.8 V lvt device in its plac
 filter the negative power is too small to turn the total negative. Fix: the post script gives such a
 device no share, names it in a note, and prints their count (``rootless_devices``) and what the total
 holds beyond the other devices' shares (``rootless_power_uv2``); the other shares must still add up to
-the total within 1%. At tt the two switches hold -0.17 uV squared of the 132 uVrms (17,400 uV squared),
+the total within 1%. In the sign-off run of 2026-12-25 (the core and the conveyor extracted, the other cells on their
+schematics) the two switches hold -0.17 uV squared of the 132 uVrms (17,400 uV squared) at tt,
 so the noise figure is not moved by them; their true thermal noise is that of some 230 and 115 Ohm in
 series with R1 and R2, which are 11.4 and 5.7 kOhm.
 
 Leakage of the tap drivers: the first ``pd`` runs gave 3.64 uA with en low at fast (ff, 1.98 V, 85 C).
-An operating point at those conditions with every device current saved put 3.10 uA of it in the 32
+An ngspice operating point of the ``pd`` testbench's circuit with en low at those conditions, every
+cell on its schematic and every device current saved, put 3.10 uA of it in the 32
 drivers that pull the switches' gates up, 2/0.15 pfets that sit off with vdd across them at every open
 tap (97 nA each), and 0.45 uA in the output buffer's drive pfet, whose output is parked at vss. Fix: the
 gate is static, so the pull-up became 0.42/1, and the fast corner came to 0.54 uA in the same operating

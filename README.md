@@ -93,7 +93,7 @@ the plots, is `doc/datasheet.md`.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, 0.3 Vpp in every mode but the allpass (0.18 Vpp) |
+| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, rated 0.3 Vpp in every mode but the allpass (0.18 Vpp), a rating met at tt and not yet at slow and fast (open item swing_thd) |
 | vout | output | filter output, drives 2 pF and 50 kOhm |
 | vcm | input | common-mode reference, 0.9 V |
 | q5 | input | low: Q 0.707, high: Q 5 |

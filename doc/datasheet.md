@@ -11,7 +11,7 @@ trim[4:0] trims f0 in 32 steps with Q held, and en low powers the filter down.
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, each on a conveyor's y input (below), 0.3 Vpp in every mode but the allpass (0.18 Vpp), see Input range |
+| vin1, vin2, vin3 | input | signal inputs, 0.9 V common mode, each on a conveyor's y input (below), rated 0.3 Vpp in every mode but the allpass (0.18 Vpp), met at tt and not yet at slow and fast, see Input range |
 | vout | output | filter output, drives 2 pF and 50 kOhm |
 | vcm | input | common-mode reference, 0.9 V, buffered on chip to vref |
 | q5 | input | CMOS level, low: Q 0.707, high: Q 5 |
@@ -31,7 +31,7 @@ below and draws no DC current.
 | vin3 | CC3 y1, q5 low | 60.1 | 58.6 | 62.9 | fF |
 | vin3 | CC3 y1, q5 high | 55.1 | 54.7 | 56.6 | fF |
 
-Each figure is the y input capacitance that the `model` bench fits to the ddcc's extracted layout in the sign-off run of 2026-12-24 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), 54.7 to 67.7 fF in all.
+Each figure is the y input capacitance that the `model` bench fits to the ddcc's extracted layout in the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), 54.7 to 67.7 fF in all.
 <!-- end of input capacitance -->
 
 ## Modes
@@ -64,38 +64,64 @@ testbench), so that all three inputs see the same offset and noise.
 heads it names the runs it was taken from, their date and their netlists. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
 and fast (ff, 1.98 V, 85 C, res and cap low), and a row that the specification states at one corner
 has its figure under that corner alone. The Source column names the netlist of each row. model_f0
-compares the conveyor model's filter with the transistor filter. f0 is untrimmed and follows the
-passives, so the stretch row of +-15% is not met. Crossings of the ranges beyond these corners are
+compares the conveyor model's filter with the transistor filter. lp_f0 and every row but the trim
+rows are taken at the untrimmed default code 16, where f0 follows the passives, so the stretch row of
++-15% is not met; trimmed_f0 gives f0 at the code that the trim search finds. Crossings of the ranges beyond these corners are
 recorded in `doc/crossings.txt`.
 
 <!-- key parameters: written by make datasheet -->
-From the sign-off run of 2026-12-24 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias and buffer on their schematics.
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 
 | Row | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.9351 | 0.765 | 1.181 | MHz | schematic, core and ddcc extracted |
-| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.9351 | 0.765 | 1.181 | MHz | schematic, core and ddcc extracted |
-| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.984 | 4.991 | 5.137 |  | schematic, core and ddcc extracted |
+| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.939 | 0.7664 | 1.187 | MHz | schematic, core and ddcc extracted |
+| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.939 | 0.7664 | 1.187 | MHz | schematic, core and ddcc extracted |
+| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.977 | 5.009 | 5.094 |  | schematic, core and ddcc extracted |
 | lp_mismatch | Share of 40 mismatch samples at slow, 1.62 V, whose lowpass DC gain is within 0 dB +-0.5 dB and Q within 0.7071 +-15% |  | 1 (mean of 40 samples) |  |  | schematic, core and ddcc extracted |
-| thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -51.36 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
-| thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -51.36 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
-| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 36.09 | 40.49 | 33.39 | dB | schematic, core and ddcc extracted |
-| noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise | 132.1 |  |  | uVrms | schematic, core and ddcc extracted |
-| power | Power from the supply and the reference current, at rest after a supply ramp | 1.351 |  |  | mW | schematic, core and ddcc extracted |
+| thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -51.35 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
+| thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -51.35 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
+| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 35.47 | 39.51 | 34.54 | dB | schematic, core and ddcc extracted |
+| noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise | 132 |  |  | uVrms | schematic, core and ddcc extracted |
+| power | Power from the supply and the reference current, at rest after a supply ramp | 1.36 |  |  | mW | schematic, core and ddcc extracted |
 | modes_typical | Whole filter on transistors: modes of five (lowpass, bandpass, highpass, notch, allpass) whose response has its shape, typical | 5 |  |  |  | schematic, core and ddcc extracted |
 | modes_corners | Whole filter on transistors: modes of five whose response has its shape, every corner | 5 | 5 | 5 |  | schematic, core and ddcc extracted |
-| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 64.43 | 78.48 | 51.84 | deg | schematic, core and ddcc extracted |
-| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 2.133 | 1.814 | 2.459 | % | model against schematic, core and ddcc extracted |
-| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.91 | -44.29 | -39.23 | dBc | schematic, core and ddcc extracted |
-| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 14.51 | 16.37 | 12.26 | mV | schematic, core and ddcc extracted |
-| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.03789 | 0.03899 | 0.2943 | us | schematic, core and ddcc extracted |
+| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 64.37 | 78.44 | 51.74 | deg | schematic, core and ddcc extracted |
+| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 1.849 | 1.573 | 2.099 | % | model against schematic, core and ddcc extracted |
+| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.91 | -44.29 | -38.86 | dBc | schematic, core and ddcc extracted |
+| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 14.81 | 17.15 | 11.12 | mV | schematic, core and ddcc extracted |
+| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.0376 | 0.03936 | 0.2936 | us | schematic, core and ddcc extracted |
+| trimmed_f0 | Lowpass f0 at the code that the trim search finds at the corner's own conditions | 1.006 | 0.9934 | 0.9931 | MHz | schematic, core and ddcc extracted |
+| trim_step | Largest lowpass f0 step between neighbouring codes, over all 32 codes | 2.608 |  |  | % | schematic, core and ddcc extracted |
+| trim_monotonic | Every lowpass f0 step between neighbouring codes in one direction (1: f0 falls at every code) | 1 |  |  |  | schematic, core and ddcc extracted |
+| trim_q_lp | Largest deviation of the lowpass Q from 0.7071 at codes 0 and 31 | 3.556 | 3.959 | 4.048 | % | schematic, core and ddcc extracted |
+| trim_q_bp | Largest deviation of the Q-5 bandpass Q from 5 at codes 0, 16 and 31 | 2.928 | 1.626 | 3.107 | % | schematic, core and ddcc extracted |
+| trim_logic_failures | Failed checks of the trim decoder's testbench: every code with en high and low, en edges at several codes, no x or z, exactly one tap closed while en is high and none while it is low | 0 |  |  |  | configured |
+| trim_flow_setup_slack | Worst setup slack of the routed trim decoder, 10 MHz virtual clock, slow and fast Liberty | 57.49 |  |  | ns | configured |
+| trim_flow_hold_slack | Worst hold slack of the routed trim decoder, slow and fast Liberty (the fast one at 1.95 V, below the supply's 1.98 V) | 0.53 |  |  | ns | configured |
+| trim_flow_drc | KLayout DRC violations in the trim decoder's GDS (the flow's sky130hd deck) | 0 |  |  |  | configured |
+| trim_flow_cells | Standard cells of the routed trim decoder, fill and tap cells aside, recorded with the flow's rows | 82 |  |  |  | configured |
+| pd_current | Supply current with en low, the host's reference source on vdd counted, mean of the last 20 us of 180 us | 0.00847 |  |  | uA | schematic, core and ddcc extracted |
+| pd_current_every_corner | Supply current with en low at every corner, against the typical corner's 1 uA | 0.00847 | 0.003637 | 0.5877 | uA | schematic, core and ddcc extracted |
+| supply_current | Supply current with en high at rest after a supply ramp, ibias from an ideal source and not counted, at every corner; no bound, as the power row bounds it at tt | 745.3 | 763.9 | 740.1 | uA | schematic, core and ddcc extracted |
+| wake_us | Time from en rising until vout stays within 1 mV of its final value, lowpass, q5 low, inputs at vcm | 11.74 | 16.53 | 7.54 | us | schematic, core and ddcc extracted |
+| psrr_1k | Rejection from vdd to vout at 1 kHz, lowpass, inputs at vcm | 64.82 | 54.68 | 63.33 | dB | schematic, core and ddcc extracted |
+| psrr_100k | Rejection from vdd to vout at 100 kHz, lowpass, inputs at vcm | 36.05 | 36.31 | 37.64 | dB | schematic, core and ddcc extracted |
+| offset | vout less vcm, lowpass, inputs at vcm, nominal devices | 2.077 | -0.4919 | 3.68 | mV | schematic, core and ddcc extracted |
+| offset_mean | Mean of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 1.409 (mean of 40 samples) |  | mV | schematic, core and ddcc extracted |
+| offset_sigma | Standard deviation of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 16.5 (sigma of 40 samples) |  | mV | schematic, core and ddcc extracted |
+| order_run_offset | vout less vcm while running, after vdd, ibias and en arrive in each of the six orders | 2.077 (worst of 6, at order=2) |  |  | mV | schematic, core and ddcc extracted |
+| order_pd_current | Supply current with en low, the host's current into the pin counted, after each of the six orders | 0.01033 (worst of 6, at order=2) |  |  | uA | schematic, core and ddcc extracted |
+| order_park_error | Largest distance of a parked node from its rail with en low, after each of the six orders | 0.01291 (worst of 6, at order=3) |  |  | mV | schematic, core and ddcc extracted |
 <!-- end of key parameters -->
 
 ## Input range
 
 Each mode is rated at 0.3 Vpp at the source but the allpass, which is rated at 0.18 Vpp, because it
-doubles v1, v2 and the X nodes of CC1 and CC2. The `swing` row holds each mode at its rated level, at
-the lowpass f0 of the corner (the notch at 2 f0), to THD of at most -46 dBc at every corner. `make
+doubles v1, v2 and the X nodes of CC1 and CC2. The `swing` row asks each mode at its rated level, at
+the lowpass f0 of the corner (the notch at 2 f0), for THD of at most -46 dBc at every corner. The
+sign-off run of 2026-12-25 meets it at tt (-47.9 dBc) and misses it at slow (-44.3 dBc, the highpass)
+and at fast (-38.9 dBc, the notch; the allpass -39.4 and the highpass -42.1), so as the runs stand
+the ratings hold at tt alone; the row is an open item. `make
 swing-range` drives each mode at the slow corner with rising levels, and the bandpass at Q 5 at its own
 centre frequency, and records THD at vout against the level at the source. The range of a mode ends
 below the first level that misses -46 dBc.
@@ -103,14 +129,14 @@ below the first level that misses -46 dBc.
 <!-- input range: written by make datasheet -->
 | Mode | Frequency | Largest input for -46 dBc | THD at that level | THD at 0.3 Vpp |
 |---|---|---|---|---|
-| Lowpass | 0.763 MHz | 500 mVpp | -49.8 dBc | -58.0 dBc |
-| Bandpass | 0.763 MHz | 400 mVpp | -47.7 dBc | -49.6 dBc |
-| Highpass | 0.763 MHz | 250 mVpp | -47.6 dBc | -44.3 dBc |
-| Notch | 1.526 MHz | 300 mVpp | -47.5 dBc | -47.5 dBc |
-| Allpass | 0.763 MHz | 150 mVpp | -48.0 dBc | -32.3 dBc |
-| Bandpass, q5 high | 0.758 MHz | 50 mVpp | -46.9 dBc | beyond the sweep |
+| Lowpass | 0.764 MHz | 500 mVpp | -49.7 dBc | -57.8 dBc |
+| Bandpass | 0.764 MHz | 400 mVpp | -47.7 dBc | -49.6 dBc |
+| Highpass | 0.764 MHz | 250 mVpp | -47.7 dBc | -44.3 dBc |
+| Notch | 1.528 MHz | 300 mVpp | -47.5 dBc | -47.5 dBc |
+| Allpass | 0.764 MHz | 150 mVpp | -48.1 dBc | -32.3 dBc |
+| Bandpass, q5 high | 0.759 MHz | 50 mVpp | -46.8 dBc | beyond the sweep |
 
-From `make swing-range` of 2026-12-24 (`doc/swing_range.txt`), slow corner, every conveyor and the core extracted, q5 low but in the last row, levels at the source.
+From `make swing-range` of 2026-12-25 (`doc/swing_range.txt`), slow corner, every conveyor and the core extracted, q5 low but in the last row, levels at the source.
 <!-- end of input range -->
 
 ## Supply rejection
@@ -156,6 +182,13 @@ wake-up time runs from en rising until vout stays within 1 mV of its final value
 with q5 low and every input at vcm (`wake` testbench).
 
 <!-- supply current: written by make datasheet -->
+| Parameter | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Supply current, en high, at rest | 745.3 | 763.9 | 740.1 | uA |
+| Supply current, en low | 0.00847 | 0.003637 | 0.5877 | uA |
+| Wake-up time, en rising to vout within 1 mV | 11.74 | 16.53 | 7.54 | us |
+
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 <!-- end of supply current -->
 
 ## Trim
@@ -253,11 +286,11 @@ schematic.
 <!-- conveyor model: written by make datasheet -->
 | Corner | Filter, core and ddcc extracted | Filter, schematics | Model's filter | Model against core and ddcc extracted | Model against schematics | Model bandpass Q |
 |---|---|---|---|---|---|---|
-| tt | 0.93512 MHz | 0.93187 MHz | 0.95506 MHz | +2.13% | +2.49% | 5.11 |
-| slow | 0.76503 MHz | 0.7666 MHz | 0.77891 MHz | +1.81% | +1.61% | 5.13 |
-| fast | 1.181 MHz | 1.1668 MHz | 1.21 MHz | +2.46% | +3.70% | 5.3 |
+| tt | 0.93898 MHz | 0.93305 MHz | 0.95634 MHz | +1.85% | +2.50% | 4.99 |
+| slow | 0.76641 MHz | 0.76608 MHz | 0.77846 MHz | +1.57% | +1.62% | 5.05 |
+| fast | 1.1872 MHz | 1.1692 MHz | 1.2121 MHz | +2.10% | +3.67% | 5.1 |
 
-The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-24 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-24 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by -0.20 to +1.22% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.61 to +3.70% from the schematic filter, against +1.81 to +2.46% from the filter that the model_f0 row compares it with.
+The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-25 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by +0.04 to +1.54% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.62 to +3.67% from the schematic filter, against +1.57 to +2.10% from the filter that the model_f0 row compares it with.
 <!-- end of conveyor model -->
 
 ## Yield
