@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from biquad import MeasureError, measure, prefixed
+from biquad import wrdata
 from biquad.wrdata import read_transient
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,7 @@ SUPPLY_TOP_V = 1.98
 TONE_GRID_HZ = 50e3
 MIN_TONES = 12
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = wrdata.NUMBER.pattern
 
 
 class ToolError(Exception):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from biquad import MeasureError
-from biquad.wrdata import NUMBER
+from biquad.wrdata import NUMBER, ROOTLESS
 
 FIT_LOW = 50e3
 FIT_HIGH = 3e6
@@ -336,11 +336,6 @@ def class_of(inner):
     if inner[0] == "xbias":
         return "bias"
     return "passives_and_switch"
-
-
-# ngspice prints a device's noise as the root of its power, and a negative power as nan: the kit's
-# native nfet_03v3_nvt (tnoiMod 1) gives a negative channel noise power in strong inversion
-ROOTLESS = re.compile(r"-?nan")
 
 
 def noise_shares(text, top="xdut.xfilter.", group=block_of, rootless=None):

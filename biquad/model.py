@@ -368,21 +368,35 @@ def spread_bench(folder, header, netlist, cells):
     return figures
 
 
+# the cells that the filter's sign-off netlist defines
+CELLS = "bias,ddcc,core,buffer,passives"
+
+
+def signoff_environment(parser, keys):
+    """The SIGNOFF_ variables that a command bench runs under; a usage error if one is not set."""
+    try:
+        return {key: os.environ[f"SIGNOFF_{key}"] for key in keys}
+    except KeyError as error:
+        parser.error(f"{error.args[0]} is not set: run under signoff")
+
+
+def cell_names(text):
+    """The cells of a --cells option."""
+    return {cell.strip().lower() for cell in text.split(",")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m biquad.model",
         description="Fit the conveyor model at the corner that signoff gives, and compare its filter with the transistors'.",
     )
     parser.add_argument("--spread", action="store_true", help="block and passive runs only, for the mismatch spreads")
-    parser.add_argument("--cells", default="bias,ddcc,core,buffer,passives", help="cells that the netlist defines")
+    parser.add_argument("--cells", default=CELLS, help="cells that the netlist defines")
     args = parser.parse_args(argv)
 
-    try:
-        environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST", "VCM")}
-    except KeyError as error:
-        parser.error(f"{error.args[0]} is not set: run under signoff")
+    environment = signoff_environment(parser, ("DIR", "HEADER", "NETLIST", "VCM"))
     folder = Path(environment["DIR"])
-    cells = {cell.strip().lower() for cell in args.cells.split(",")}
+    cells = cell_names(args.cells)
 
     try:
         with np.errstate(divide="raise", over="raise", invalid="raise"):

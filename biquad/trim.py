@@ -1,14 +1,13 @@
 """f0 trim on the transistor filter: the code search, the sweep of every code, and the drift of a held code."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from biquad import MeasureError, measure, prefixed
-from biquad.model import compose, run
+from biquad.model import CELLS, cell_names, compose, run, signoff_environment
 from biquad.post import figure_lines
 from biquad.wrdata import read_transfer
 
@@ -22,7 +21,6 @@ TARGET_HZ = 1e6
 TRIM_TEMP = 27
 DRIFT_TEMPS = (-40, 85)
 LOWPASS_Q, BANDPASS_Q = 0.7071, 5
-CELLS = "bias,ddcc,core,buffer,passives"
 
 
 def code_deck(deck, header, netlist, cells, codes, temp=None):
@@ -164,12 +162,9 @@ def main(argv=None):
     parser.add_argument("--cells", default=CELLS, help="cells that the netlist defines")
     args = parser.parse_args(argv)
 
-    try:
-        environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST")}
-    except KeyError as error:
-        parser.error(f"{error.args[0]} is not set: run under signoff")
+    environment = signoff_environment(parser, ("DIR", "HEADER", "NETLIST"))
     folder = Path(environment["DIR"])
-    cells = {cell.strip().lower() for cell in args.cells.split(",")}
+    cells = cell_names(args.cells)
     header, netlist = environment["HEADER"], environment["NETLIST"]
 
     try:

@@ -4,7 +4,8 @@ import numpy as np
 
 from biquad import MeasureError
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+# non-capturing, so that NUMBER.pattern can sit inside a larger pattern without moving its groups
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 def read_text(path):
@@ -16,7 +17,8 @@ def read_text(path):
         raise MeasureError(f"unreadable ({error})") from None
 
 
-# ngspice writes a negative noise power's root as nan
+# ngspice writes the root of a negative noise power as nan: the kit's native nfet_03v3_nvt (tnoiMod 1)
+# gives a negative channel noise power in strong inversion
 ROOTLESS = re.compile(r"-?nan")
 
 

@@ -64,17 +64,24 @@ def conveyor_spread(runs, name):
     draw from it spreads a1 - a2 and the like far wider than the runs do; relative deviations keep
     every direction at its own scale.
     """
-    rows = [[getattr(model.conveyor_from_figures(run, name), key) for key in FIELDS] for run in runs]
+    return relative_spread([[getattr(model.conveyor_from_figures(run, name), key) for key in FIELDS] for run in runs])
+
+
+def passive_spread(runs):
+    """Mean values and the covariance of the relative deviations of the passives and the lead device."""
+    return relative_spread([[run[name] for name in model.PASSIVES] for run in runs])
+
+
+def relative_spread(rows):
+    """Mean of each column over the rows, and the covariance of each value's relative deviation from it."""
     values = np.array(rows)
     mean = values.mean(axis=0)
     return mean, np.cov(values / mean - 1, rowvar=False)
 
 
-def passive_spread(runs):
-    """Mean values and the covariance of the relative deviations of the passives and the lead device."""
-    values = np.array([[run[name] for name in model.PASSIVES] for run in runs])
-    mean = values.mean(axis=0)
-    return mean, np.cov(values / mean - 1, rowvar=False)
+def draw_relative(rng, mean, covariance, count):
+    """Draws around the mean, whose relative deviations have the given covariance."""
+    return mean * (1 + draw(rng, np.zeros(len(mean)), covariance, count))
 
 
 def draw(rng, mean, covariance, count):
@@ -152,12 +159,9 @@ def columns(matrix):
 def estimate(spreads, passives, nominal, count=SAMPLES, seed=SEED):
     """Samples of the lowpass gain and Q and the bandpass Q, moved from the nominal model filter."""
     rng = np.random.default_rng(seed)
-    draws = {
-        name: spreads[name][0] * (1 + draw(rng, np.zeros(len(spreads[name][0])), spreads[name][1], count))
-        for name in model.CONVEYORS
-    }
+    draws = {name: draw_relative(rng, *spreads[name], count) for name in model.CONVEYORS}
     passive_mean, passive_covariance = passives
-    values = passive_mean * (1 + draw(rng, np.zeros(len(passive_mean)), passive_covariance, count))
+    values = draw_relative(rng, passive_mean, passive_covariance, count)
 
     # the closed form at the mean gives the reference that each sample moves from
     means = {name: spreads[name][0][None, :] for name in model.CONVEYORS}

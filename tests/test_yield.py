@@ -97,7 +97,7 @@ def test_conveyor_draws_keep_a_small_difference_beside_large_values():
         values.update(a1=common, a2=common + 1e-4 * rng.standard_normal(), fp=3.16e7 * (1 + 5e-3 * rng.standard_normal()))
         runs.append({f"cc1_{model.figure_name(key)[0]}": model.figure_name(key)[1] * value for key, value in values.items()})
     mean, covariance = estimate.conveyor_spread(runs, "cc1")
-    draws = mean * (1 + estimate.draw(np.random.default_rng(4), np.zeros(len(mean)), covariance, 20_000))
+    draws = estimate.draw_relative(np.random.default_rng(4), mean, covariance, 20_000)
     a1, a2 = estimate.FIELDS.index("a1"), estimate.FIELDS.index("a2")
     assert np.std(draws[:, a1] - draws[:, a2]) == pytest.approx(1e-4, rel=0.2)
 
