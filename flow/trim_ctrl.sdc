@@ -13,3 +13,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # each tap drives one small inverter in the analog cell, and the rest is margin for the wire to it
 set_load 0.02 [all_outputs]
+
+# the specification's 5% derate at both corners: late paths 5% slower for setup, early paths 5%
+# faster for hold
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95

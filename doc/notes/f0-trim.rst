@@ -143,3 +143,21 @@ the figures of record):
 
 At tt the largest step between neighbouring codes was 2.61% (codes 8 to 9), every step fell, and f0
 spanned 1.446 to 0.750 times the default code's.
+
+Derate of the decoder's timing
+------------------------------
+
+The first flow of ``trim_ctrl`` was timed without the 5% derate that the specification asks of logic
+at its slow and fast corners. Cause: the SDC set the clock, the port budgets, the driver and the load,
+and no derate. Fix: ``flow/trim_ctrl.sdc`` sets ``set_timing_derate -late 1.05`` and ``-early 0.95``.
+``signoff sim signoff/biquad.toml trim_flow --corner tt`` on 2026-12-25 then gave a setup slack of
+57.37 ns (57.49 before), a hold slack of 0.50 ns (0.53) and 0.486 ns carried on to 1.98 V, with no DRC
+violation and the same 82 cells.
+
+Run time of the input-range sweep
+---------------------------------
+
+``make swing-range`` runs 55 transients of the whole filter in one deck. With the passives cell's
+32 taps in the filter it stopped at signoff's default time-out of 30 minutes with 47 of them done on
+a loaded machine, and at 20 minutes with 35 done on a quiet one. Its bench now allows 60 minutes
+(``minutes = 60`` in ``signoff/biquad.toml``), and the run of 2026-12-25 finished after about 34 minutes of processor time.

@@ -66,8 +66,8 @@ Figures from `signoff run signoff/biquad.toml` of 2026-12-25 (SIGNOFF OPEN), wit
 | trim_q_lp | at most 15 | 4.048 | +11 | % | fast | schematic, core and ddcc extracted | met |
 | trim_q_bp | at most 6 | 3.107 | +2.89 | % | fast | schematic, core and ddcc extracted | met |
 | trim_logic_failures | at most 0 | 0 | +0 |  | tt | configured | met |
-| trim_flow_setup_slack | at least 0 | 57.49 | +57.5 | ns | tt | configured | met |
-| trim_flow_hold_slack | at least 0 | 0.53 | +0.53 | ns | tt | configured | met |
+| trim_flow_setup_slack | at least 0 | 57.37 | +57.4 | ns | tt | configured | met |
+| trim_flow_hold_slack | at least 0 | 0.5 | +0.5 | ns | tt | configured | met |
 | trim_flow_drc | at most 0 | 0 | +0 |  | tt | configured | met |
 | trim_flow_cells | none | 82 | |  | tt | configured | recorded |
 | pd_current | at most 1 | 0.00847 | +0.992 | uA | tt | schematic, core and ddcc extracted | met |
@@ -192,7 +192,8 @@ x or z.
 
 `make trim-flow` (the `trim_flow` bench) places and routes the decoder with OpenROAD-flow-scripts on
 sky130hd (`flow/`, a 60 x 60 um die), timed against a 10 MHz virtual clock with 20 ns budgets at the
-inputs and outputs, on the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty. The kit has no hd
+inputs and outputs, on the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, with the specification's
+5% derate (late paths 5% slower, early ones 5% faster). The kit has no hd
 Liberty above 1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V, and the bench
 also carries the hold slack on in a line from the ff -40 C Liberty at 1.76 and 1.95 V to 1.98 V. The
 routed block's GDS and netlist stay under `build/`. The flow's own `make lvs` stops in KLayout's

@@ -96,8 +96,8 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF 
 | trim_q_lp | Largest deviation of the lowpass Q from 0.7071 at codes 0 and 31 | 3.556 | 3.959 | 4.048 | % | schematic, core and ddcc extracted |
 | trim_q_bp | Largest deviation of the Q-5 bandpass Q from 5 at codes 0, 16 and 31 | 2.928 | 1.626 | 3.107 | % | schematic, core and ddcc extracted |
 | trim_logic_failures | Failed checks of the trim decoder's testbench: every code with en high and low, en edges at several codes, no x or z, exactly one tap closed while en is high and none while it is low | 0 |  |  |  | configured |
-| trim_flow_setup_slack | Worst setup slack of the routed trim decoder, 10 MHz virtual clock, slow and fast Liberty | 57.49 |  |  | ns | configured |
-| trim_flow_hold_slack | Worst hold slack of the routed trim decoder, slow and fast Liberty (the fast one at 1.95 V, below the supply's 1.98 V) | 0.53 |  |  | ns | configured |
+| trim_flow_setup_slack | Worst setup slack of the routed trim decoder, 10 MHz virtual clock, slow and fast Liberty, 5% derate | 57.37 |  |  | ns | configured |
+| trim_flow_hold_slack | Worst hold slack of the routed trim decoder, slow and fast Liberty (the fast one at 1.95 V, below the supply's 1.98 V), 5% derate | 0.5 |  |  | ns | configured |
 | trim_flow_drc | KLayout DRC violations in the trim decoder's GDS (the flow's sky130hd deck) | 0 |  |  |  | configured |
 | trim_flow_cells | Standard cells of the routed trim decoder, fill and tap cells aside, recorded with the flow's rows | 82 |  |  |  | configured |
 | pd_current | Supply current with en low, the host's reference source on vdd counted, mean of the last 20 us of 180 us | 0.00847 |  |  | uA | schematic, core and ddcc extracted |
@@ -258,7 +258,7 @@ trim_ctrl (`rtl/trim_ctrl.sv`) decodes trim[4:0] into the 32 tap lines, with exa
 while en is high and none while it is low. It is combinational and runs from the filter's own
 1.62 to 1.98 V supply. Its testbench checks every code with en high and low and en edges at several
 codes (row trim_logic_failures). Its place and route with OpenROAD-flow-scripts on sky130hd is timed
-on the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty (rows trim_flow_setup_slack,
+on the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5% derate (rows trim_flow_setup_slack,
 trim_flow_hold_slack and trim_flow_drc in the key parameters). The kit has no sky130hd Liberty above
 1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V.
 
