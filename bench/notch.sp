@@ -1,4 +1,4 @@
-notch depth at the lowpass f0, q5 low and high
+notch depth at the lowpass f0, q5 low and high, and the q-5 bandpass peak
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include harness.sp
 .include code.sp
@@ -31,5 +31,11 @@ alter @vs1[acmag]=0
 alter @vs3[acmag]=1
 ac dec 400 1k 10meg
 wrdata notch_q5hi.txt v(vout) v(sig)
+
+* bandpass peak, a check on the q-5 pole pair
+alter @vs3[acmag]=0
+alter @vs2[acmag]=1
+ac dec 400 1k 10meg
+wrdata bp_q5hi.txt v(vout) v(sig)
 .endc
 .end

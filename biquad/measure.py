@@ -55,58 +55,63 @@ def gain_at(frequency, h, target):
     return at(frequency, db(h), target)
 
 
-def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
-    """Fit K w0^2 (1 + s/wz) / ((s^2 + s w0/Q + w0^2)(1 + s/wp)) to h between low and high.
+def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH, zeros=1, poles=3, residual_limit=FIT_RESIDUAL):
+    """Fit K w0^2 N(s) / ((s^2 + s w0/Q + w0^2) P(s)) to h between low and high.
 
-    The real zero takes up feedthrough, which stands out once the passband gain is low (q5 high),
-    and the extra pole the conveyors' own lag. Either may come out negative. Only the pole pair has
-    to lie in the left half plane, and only it sets f0 and Q.
+    N has the given number of zeros and P the poles beyond the pair. With the defaults, the one real
+    zero takes up feedthrough, which stands out once the passband gain is low (q5 high), and the
+    extra pole the conveyors' own lag. Any of them may lie in the right half plane. Only the pole
+    pair, the one of least magnitude, has to lie in the left half plane, and only it sets f0 and Q.
     """
     check_span(frequency, low, high)
     inside = (frequency >= low * (1 - SPAN_TOLERANCE)) & (frequency <= high * (1 + SPAN_TOLERANCE))
-    if np.count_nonzero(inside) < 12:
+    if np.count_nonzero(inside) < 3 * (zeros + poles):
         raise MeasureError(f"{np.count_nonzero(inside)} points between {low:g} and {high:g} Hz")
     target = h[inside]
     if np.any(target == 0):
         raise MeasureError("response is exactly zero")
 
-    # numerator b0 + b1 s, denominator 1 + c1 s + c2 s^2 + c3 s^3, s scaled to the band centre
+    # numerator b0 + b1 s + ..., denominator 1 + c1 s + c2 s^2 + ..., s scaled to the band centre
     scale = np.sqrt(low * high)
     s = 1j * frequency[inside] / scale
-    powers = np.stack([s, s**2, s**3], axis=1)
+    numerator_powers = np.stack([s**k for k in range(zeros + 1)], axis=1)
+    powers = np.stack([s**k for k in range(1, poles + 1)], axis=1)
 
     # sanathanan-koerner iterations on the relative error
     weight = 1 / np.abs(target)
-    coefficients = np.zeros(powers.shape[1])
+    coefficients = np.zeros(poles)
     for _ in range(50):
-        rows = np.column_stack([np.ones_like(s), s, -target[:, None] * powers]) * weight[:, None]
+        rows = np.column_stack([numerator_powers, -target[:, None] * powers]) * weight[:, None]
         right = target * weight
         solution = np.linalg.lstsq(
             np.vstack([rows.real, rows.imag]), np.concatenate([right.real, right.imag]), rcond=None
         )[0]
         previous = coefficients
-        numerator, coefficients = solution[0] + solution[1] * s, solution[2:]
+        numerator, coefficients = numerator_powers @ solution[: zeros + 1], solution[zeros + 1 :]
         denominator = 1 + powers @ coefficients
         weight = 1 / np.abs(denominator * target)
         if np.allclose(coefficients, previous, rtol=1e-10, atol=1e-12):
             break
     gain = float(solution[0])
-    zero = abs(solution[0] / solution[1]) * scale if solution[1] != 0 else np.inf
+    zero_roots = np.roots(solution[zeros::-1]) if zeros else np.array([])
+    zero = float(np.min(np.abs(zero_roots))) * scale if zero_roots.size else np.inf
 
     residual = float(np.sqrt(np.mean(np.abs(numerator / denominator / target - 1) ** 2)))
-    if residual > FIT_RESIDUAL:
-        raise MeasureError(f"fit leaves {100 * residual:.1f}% rms residual")
+    if residual > residual_limit:
+        raise MeasureError(f"fit leaves {100 * residual:.2f}% rms residual, more than {100 * residual_limit:g}%")
 
-    # pole pair and extra pole
+    # pole pair and the poles beyond it
     roots = np.roots([*coefficients[::-1], 1.0])
     if len(roots) < 2:
         raise MeasureError("fit has no pole pair")
-    complex_roots = np.abs(roots.imag) > 1e-9 * np.abs(roots)
-    if np.count_nonzero(complex_roots) == 2:
-        pair, others = roots[complex_roots], roots[~complex_roots].real
+    upper = np.flatnonzero(roots.imag > 1e-9 * np.abs(roots))
+    if upper.size:
+        top = upper[np.argmin(np.abs(roots[upper]))]
+        bottom = int(np.argmin(np.abs(roots - np.conj(roots[top]))))
+        pair, others = roots[[top, bottom]], np.delete(roots, [top, bottom])
     else:
         order = np.argsort(np.abs(roots))
-        pair, others = roots[order[:2]], roots[order[2:]].real
+        pair, others = roots[order[:2]], roots[order[2:]]
 
     a0 = float(np.prod(pair).real)
     a1 = float(-np.sum(pair).real)
@@ -114,7 +119,11 @@ def fit_lowpass(frequency, h, low=FIT_LOW, high=FIT_HIGH):
         raise MeasureError("a fitted pole lies in the right half plane")
     if a1 <= 0:
         raise MeasureError("fitted pole pair lies in the right half plane")
-    pole = float(-others[0] * scale) if others.size else np.inf
+    if others.size:
+        extra = others[np.argmin(np.abs(others))]
+        pole = float(-np.sign(extra.real) * np.abs(extra) * scale)
+    else:
+        pole = np.inf
 
     f0 = float(scale * np.sqrt(a0))
     if not low <= f0 <= high:

@@ -43,22 +43,39 @@ def bp(folder):
     return {"q": result.q, "f0_mhz": result.f0 / 1e6, "gain_db": result.gain_db}
 
 
+# the notch is read at the pole pair itself: at Q 5, an offset d between poles and zeros leaves about
+# 2 Q d of the input at f0, so the fit follows the lowpass with its feedthrough and the conveyors' poles
+NOTCH_FIT = {"zeros": 3, "poles": 4, "high": 5e6, "residual_limit": 0.005}
+
+# the q-5 bandpass peaks at the pole pair within a few parts in 1e4
+NOTCH_PEAK_AGREEMENT = 0.002
+
+
 def notch(folder):
     depths, nulls, poles = {}, {}, {}
     for state in STATES:
-        fit = lowpass_file(folder / f"lp_{state}.txt")[2]
+        path = folder / f"lp_{state}.txt"
+        with reading(path):
+            poles[state] = measure.fit_lowpass(*read_transfer(path), **NOTCH_FIT)
         path = folder / f"notch_{state}.txt"
         with reading(path):
             frequency, h = read_transfer(path)
-            depths[state] = measure.notch_depth(frequency, h, fit.f0)
+            depths[state] = measure.notch_depth(frequency, h, poles[state].f0)
             nulls[state] = measure.notch_null(frequency, h)
-        poles[state] = fit
+
+    path = folder / "bp_q5hi.txt"
+    with reading(path):
+        peak = measure.bandpass(*read_transfer(path)).f0
+        if abs(poles["q5hi"].f0 / peak - 1) > NOTCH_PEAK_AGREEMENT:
+            raise MeasureError(f"lowpass pole pair at {poles['q5hi'].f0 / 1e6:.5f} MHz is more than "
+                               f"{100 * NOTCH_PEAK_AGREEMENT:g}% from the bandpass peak at {peak / 1e6:.5f} MHz")
 
     figures = {"depth_db": min(depths.values())}
     figures.update({f"depth_{state}_db": depths[state] for state in STATES})
     figures.update({f"null_{state}_mhz": nulls[state] / 1e6 for state in STATES})
     figures.update({f"f0_{state}_mhz": poles[state].f0 / 1e6 for state in STATES})
     figures.update({f"q_{state}": poles[state].q for state in STATES})
+    figures["bp_peak_q5hi_mhz"] = peak / 1e6
     return figures
 
 

@@ -73,6 +73,7 @@ def test_one_missing_of_several_fails(tmp_path):
     for state in ("q5lo", "q5hi"):
         write_ac(tmp_path / f"lp_{state}.txt", frequency, biquad(frequency, 1e6, 0.7071, "lp"))
         write_ac(tmp_path / f"notch_{state}.txt", frequency, biquad(frequency, 1e6, 0.7071, "notch", zero_q=50))
+    write_ac(tmp_path / "bp_q5hi.txt", frequency, biquad(frequency, 1e6, 0.7071, "bp"))
     assert post("notch", "--dir", str(tmp_path)).returncode == 0
     (tmp_path / "notch_q5hi.txt").unlink()
     result = post("notch", "--dir", str(tmp_path))
