@@ -59,13 +59,16 @@ xrca rca r3m vss sky130_fd_pr__res_high_po w=1 l=28
 xtgn r3m q5b vref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtgp r3m q5 vref vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* lag across r4 with q5 high, switched in by q5; it cancels the lead that r3b and the gate's
-* capacitance give the q loop in that state
-xc4 rz c4n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.25 pf, the q-5 pole pair on the null at tt and slow
-xc4sw c4n q5b vref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lag across r4 with q5 high, switched in by q5
+* It cancels the lead that the capacitance on x3 and on the off q5 switch gives the q loop through
+* r3b. That lead scales with f0 times a fixed capacitance, so c4 is a gate capacitor rather than a
+* mim one, whose lag would stay put in degrees over the passive corners.
+xc4 vss c4n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=8.25 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ about 2.3 pf in inversion, wide rather than long so that its channel resistance stays out of the lag
+xc4swn rz q5 c4n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xc4swp rz q5b c4n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, since its on-resistance in series with c4 adds conductance across r4 that grows as f0 squared and raises q 5 at the lowest codes
 
-* with q5 low c4n is parked on rz, so c4 holds no charge and closing xc4sw moves only vz - vref
-xc4park c4n q5b rz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest lvt device: it carries no dc current, and less gate area injects less charge as it opens
+* with q5 low c4n is parked on vref, where vz rests, so closing the switch moves only vz - vref
+xc4park c4n q5b vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest lvt device: it carries no dc current, and less gate area injects less charge as it opens
 
 * q5 inverter
 xinvp q5b q5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

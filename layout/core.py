@@ -20,8 +20,8 @@ SEGMENTS = {"xrca": 3}
 
 # rows of groups as in layout/ddcc.py; the q5 switch fingers alternate, so that neighbours face drain
 # to drain, and the closed copy in series with r4 follows each switch device
-SWITCH_N = "~xtgn | ~xtg4n | xc4park | xinvn | xlead xleadd"
-SWITCH = "~xtgp | ~xtg4p | xc4sw | xinvp | xleadp"
+SWITCH_N = "~xtgn | ~xtg4n | xc4swn xc4park | xc4 | xinvn | xlead xleadd"
+SWITCH = "~xtgp | ~xtg4p | xc4swp | xinvp | xleadp"
 
 HOMES = {"sky130_fd_pr__nfet_01v8_lvt": "switch_n", "sky130_fd_pr__nfet_01v8": "switch_n",
          "sky130_fd_pr__pfet_01v8_lvt": "switch", "sky130_fd_pr__pfet_01v8": "switch",
@@ -84,14 +84,13 @@ def floorplan(units, devices):
     template = array[0].lstrip("~")
     array = [dummy(units, template, "dummy.q.0")] + array + [dummy(units, template, "dummy.q.1")]
 
-    # ca and its resistor before the q array, c4 after it
+    # ca and its resistor before the q array
     lead = (["~xca"] if "xca" in devices else []) + chain(units, matching(r"xrca"))
-    c4 = ["xc4"] if "xc4" in devices else []
 
     blocks = [
         Block("conveyor", "cell", [Row([name for name in names if devices[name].model == CONVEYOR])]),
         Block("c2", "cap", c2_rows),
-        Block("q_resistors", "res", [Row(row(lead, array, trim, c4))]),
+        Block("q_resistors", "res", [Row(row(lead, array, trim))]),
         Block("switch_n", "nmos", [row_from(units, devices, SWITCH_N)]),
         Block("switch", "pmos", [row_from(units, devices, SWITCH)]),
         Block("resistors", "res", [Row([])]),

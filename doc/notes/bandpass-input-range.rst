@@ -11,8 +11,8 @@ which see v2, leave their linear range well before the 0.3 V that they hold in t
 harmonic dominates.
 
 Fix: the class-AB X stage and the wider, weak-inversion input pairs (``class-ab-x-stage.rst``) raise
-the range. ``make swing-range``, which replaced the bandpass sweep, gives -46.9 dBc at 50 mVpp and
--40.7 dBc at 70 mVpp at the slow corner with every conveyor extracted (``doc/swing_range.txt``), so the
-range is 50 mVpp. The 70 mVpp stays out of reach and stands in the list of open items. A larger range
+the range. ``make swing-range``, which replaced the bandpass sweep, gives -47.4 dBc at 50 mVpp and
+-40.9 dBc at 70 mVpp at the slow corner with every conveyor extracted (``doc/swing_range.txt``, with
+C4 as a gate capacitor), so the range is 50 mVpp. The 70 mVpp stays out of reach and stands in the list of open items. A larger range
 at Q 5 needs a lower gain to v2 in that state or pairs with a wider linear range at the slow corner,
 which costs noise or current.

@@ -47,11 +47,12 @@ Wiring capacitance on the q network (r3 44 fF, r3m 118 fF, rz 64 fF, the conveyo
   r3m's riser ran 237 um along the left edge beside those of c2n and vbnl, and r3 and rz ran side by
   side for 120 um in the capacitor channel. Every riser had a column of its own, and any two tracks
   could be packed next to each other.
-  Fix: Ca, its resistor and C4 are drawn in the row of the q array, and the two switch blocks follow
-  it directly. The quiet nets (r3m, r3, rz, x, z and a) get no neighbouring track or riser and take
-  the columns and tracks nearest their pins, and risers share columns where their channels do not
-  overlap. r3 fell to 9 fF, r3m to 49 fF, rz to 30 fF and a to 54 fF, rz no longer couples to r3 or
-  a, and the core is 2% smaller.
+  Fix: Ca, its resistor and C4 were drawn in the row of the q array, and the two switch blocks
+  follow it directly (C4 has since become a gate capacitor in the NMOS switch row). The quiet nets
+  (r3m, r3, rz, x, z and a) get no neighbouring track or riser and take the columns and tracks
+  nearest their pins, and risers share columns where their channels do not overlap. r3 fell to
+  9 fF, r3m to 49 fF, rz to 30 fF and a to 54 fF, rz no longer couples to r3 or a, and the core is
+  2% smaller.
 
 Coupling of r3m to vref inside the q5 switch (33 fF).
   Cause: every finger of xtgn and xtgp is a unit of its own, drawn with its drain on the left, so the

@@ -142,7 +142,9 @@ the figures of record):
      - 34.5 dB
 
 At tt the largest step between neighbouring codes was 2.61% (codes 8 to 9), every step fell, and f0
-spanned 1.446 to 0.750 times the default code's.
+spanned 1.446 to 0.750 times the default code's. The notch depths above were read at the f0 of the
+other testbenches' lowpass fit, which with q5 high lies next to the null; read at the q-5 pole pair,
+the same circuit gave 25.8, 29.9 and 24.2 dB at tt, slow and fast (the q-5 pole pair note).
 
 Derate of the decoder's timing
 ------------------------------

@@ -10,3 +10,8 @@ phase above 2 MHz, which no all-pole model follows.
 Fix: the fit carries one real zero as well as the extra pole. With q5 low the f0 moved by 0.08%; with
 q5 high the residual fell to 1.3%. A fitted zero below f0 is rejected, so a bandpass is not taken for
 a lowpass.
+
+This fit still leaves 2.4% residual with q5 high at tt and puts the q-5 pole pair 0.4% away from the
+bandpass peak, next to the notch's null. The notch testbench therefore fits its lowpass with a model of
+its own (the q-5 pole pair note). The lowpass, modes, trim and model testbenches fit q5 low
+responses, where this fit lies within 0.1% of the others.

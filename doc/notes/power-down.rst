@@ -61,11 +61,11 @@ last 20 us of 180 us with en low.
      - Pin current, en low
    * - tt
      - 9.996 uA
-     - 0.0085 uA
+     - 0.0109 uA
      - 2.2 pA
    * - slow
      - 9.970 uA
-     - 0.0036 uA
+     - 0.0041 uA
      - 1.6 pA
    * - fast
      - 10.014 uA
@@ -83,14 +83,14 @@ pfets, which sit off with vdd across them at every open tap. They drive a static
 
 The ``wake`` testbench starts from the settled power-down state, raises en at 5 us and measures the
 time until vout stays within 1 mV of its final value, in the lowpass with q5 low and every input at
-vcm. It takes 11.7 us at tt, 16.5 us at slow and 7.5 us at fast, against 20 us (row wake_us).
+vcm. It takes 11.7 us at tt, 16.6 us at slow and 7.5 us at fast, against 20 us (row wake_us).
 
 The ``order`` testbench brings up vdd, ibias and en in the order that ``.param order`` gives, 20 us
 apart, lets the filter run until 110 us and takes en low again. ibias comes from a PMOS source on a
 host supply that is up from the start, so it can arrive before vdd. At tt (``--at
 order=1,2,3,4,5,6``) every order gave the same state: vout 2.08 mV above vcm while running (rows
-order_run_offset, at most 10 mV), 0.0103 uA with en low, the host's current into the pin counted
-(order_pd_current), and every parked node within 0.013 mV of its rail (order_park_error, at most
+order_run_offset, at most 10 mV), 0.0155 uA with en low, the host's current into the pin counted
+(order_pd_current), and every parked node within 0.015 mV of its rail (order_park_error, at most
 20 mV).
 
 A first version of the testbench held all eight cases in one deck, six orders and two with en held

@@ -13,7 +13,6 @@ Cause: a capacitor that large raises G3 above f0. The direct path from vin3 thro
 
 Fix: most of the lead now comes from C2's lead device (notch residue note), whose lead grows with
 frequency and is shared with the w0 loop. Only the difference between the two loops is trimmed across
-R3a, with about 0.24 pF and 9.5 kOhm, too small to move G3 at 5 f0. With q5 high a capacitor of about
-0.5 pF across R4, switched in by q5, cancels the lead that R3b and the gate's capacitance give the Q
-loop in that state. Its size puts the q5-high pole pair within 0.1% of the null at every corner. The
-modes hold at every corner.
+R3a, with about 0.24 pF and 9.5 kOhm, too small to move G3 at 5 f0. With q5 high, C4 across R4,
+switched in by q5, cancels the lead that the capacitance on x3 and on the off q5 switch gives the Q
+loop through R3b. Its kind and size are in the q-5 pole pair note. The modes hold at every corner.

@@ -74,3 +74,8 @@ The switch does not move the filter. With every block on its schematic, the lowp
 0.94671 MHz without ``xc4park`` and 0.94673 MHz with it. Two extracted cores drawn from the same
 scripts and netlists, without and with the device, differ by 0.1% in lowpass f0 and by 0.3 dB in notch depth with q5 low at
 tt, and not at all in bandpass Q or in notch depth with q5 high.
+
+C4 has since become a gate capacitor from c4n to vss, connected to rz by a transmission gate on q5
+and parked on vref while q5 is low (the q-5 pole pair note), so closing the gate still moves only
+vz - vref. The figures above belong to the 25 um MIM C4. The results table of the README gives
+today's q5_glitch and q5_settle.

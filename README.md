@@ -44,46 +44,46 @@ Figures from `signoff run signoff/biquad.toml` of 2026-12-25 (SIGNOFF OPEN), wit
 
 | Row | Limit | Worst | Margin | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | at least 0.75, at most 1.25 | 0.7664 | +0.0164 | MHz | slow | schematic, core and ddcc extracted | met |
-| lp_f0_15pct | at least 0.85, at most 1.15 | 0.7664 | -0.0836 | MHz | slow | schematic, core and ddcc extracted | missed (stretch) |
-| bp_q | at least 4.4, at most 5.6 | 5.094 | +0.506 |  | fast | schematic, core and ddcc extracted | met |
+| lp_f0 | at least 0.75, at most 1.25 | 0.7659 | +0.0159 | MHz | slow | schematic, core and ddcc extracted | met |
+| lp_f0_15pct | at least 0.85, at most 1.15 | 0.7659 | -0.0841 | MHz | slow | schematic, core and ddcc extracted | missed (stretch) |
+| bp_q | at least 4.4, at most 5.6 | 5.091 | +0.509 |  | fast | schematic, core and ddcc extracted | met |
 | lp_mismatch | at least 0.95 | 1 | +0.05 |  | slow, mean of 40 samples | schematic, core and ddcc extracted | met |
 | thd | at most -46 | -51.35 | +5.35 | dBc | tt | schematic, core and ddcc extracted | met |
 | thd_56 | at most -56 | -51.35 | -4.65 | dBc | tt | schematic, core and ddcc extracted | missed (stretch) |
-| notch_depth | at least 30 | 34.54 | +4.54 | dB | fast | schematic, core and ddcc extracted | met |
-| noise | at most 150 | 132 | +18 | uVrms | tt | schematic, core and ddcc extracted | met |
+| notch_depth | at least 30 | 35.73 | +5.73 | dB | tt | schematic, core and ddcc extracted | met |
+| noise | at most 150 | 132.1 | +17.9 | uVrms | tt | schematic, core and ddcc extracted | met |
 | power | at most 1.5 | 1.36 | +0.14 | mW | tt | schematic, core and ddcc extracted | met |
 | modes_typical | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
 | modes_corners | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
-| stability | at least 45 | 51.74 | +6.74 | deg | fast | schematic, core and ddcc extracted | met |
-| model_f0 | at most 3 | 2.099 | +0.901 | % | fast | model against schematic, core and ddcc extracted | met |
-| swing_thd | at most -46 | -38.86 | -7.14 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
-| q5_glitch | at most 20 | 17.15 | +2.85 | mV | slow | schematic, core and ddcc extracted | met |
-| q5_settle | at most 10 | 0.2936 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
-| trimmed_f0 | at least 0.97, at most 1.03 | 0.9931 | +0.0231 | MHz | fast | schematic, core and ddcc extracted | met |
-| trim_step | at most 3 | 2.608 | +0.392 | % | tt | schematic, core and ddcc extracted | met |
+| stability | at least 45 | 52.28 | +7.28 | deg | fast | schematic, core and ddcc extracted | met |
+| model_f0 | at most 3 | 2.297 | +0.703 | % | fast | model against schematic, core and ddcc extracted | met |
+| swing_thd | at most -46 | -39.04 | -6.96 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
+| q5_glitch | at most 20 | 15.31 | +4.69 | mV | fast | schematic, core and ddcc extracted | met |
+| q5_settle | at most 10 | 0.2909 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
+| trimmed_f0 | at least 0.97, at most 1.03 | 0.9922 | +0.0222 | MHz | fast | schematic, core and ddcc extracted | met |
+| trim_step | at most 3 | 2.607 | +0.393 | % | tt | schematic, core and ddcc extracted | met |
 | trim_monotonic | at least 1 | 1 | +0 |  | tt | schematic, core and ddcc extracted | met |
-| trim_q_lp | at most 15 | 4.048 | +11 | % | fast | schematic, core and ddcc extracted | met |
-| trim_q_bp | at most 6 | 3.107 | +2.89 | % | fast | schematic, core and ddcc extracted | met |
+| trim_q_lp | at most 15 | 4.196 | +10.8 | % | fast | schematic, core and ddcc extracted | met |
+| trim_q_bp | at most 6 | 3.425 | +2.58 | % | fast | schematic, core and ddcc extracted | met |
 | trim_logic_failures | at most 0 | 0 | +0 |  | tt | configured | met |
 | trim_flow_setup_slack | at least 0 | 57.37 | +57.4 | ns | tt | configured | met |
 | trim_flow_hold_slack | at least 0 | 0.5 | +0.5 | ns | tt | configured | met |
 | trim_flow_drc | at most 0 | 0 | +0 |  | tt | configured | met |
 | trim_flow_cells | none | 82 | |  | tt | configured | recorded |
-| pd_current | at most 1 | 0.00847 | +0.992 | uA | tt | schematic, core and ddcc extracted | met |
+| pd_current | at most 1 | 0.01094 | +0.989 | uA | tt | schematic, core and ddcc extracted | met |
 | pd_current_every_corner | at most 1 | 0.5877 | +0.412 | uA | fast | schematic, core and ddcc extracted | met (stretch) |
 | supply_current | none | 745.3 | | uA | tt | schematic, core and ddcc extracted | recorded |
 | supply_current | none | 763.9 | | uA | slow | schematic, core and ddcc extracted | recorded |
 | supply_current | none | 740.1 | | uA | fast | schematic, core and ddcc extracted | recorded |
-| wake_us | at most 20 | 16.53 | +3.47 | us | slow | schematic, core and ddcc extracted | met |
+| wake_us | at most 20 | 16.58 | +3.42 | us | slow | schematic, core and ddcc extracted | met |
 | psrr_1k | at least 40 | 54.68 | +14.7 | dB | slow | schematic, core and ddcc extracted | met (stretch) |
-| psrr_100k | at least 30 | 36.05 | +6.05 | dB | tt | schematic, core and ddcc extracted | met (stretch) |
+| psrr_100k | at least 30 | 36.01 | +6.01 | dB | tt | schematic, core and ddcc extracted | met (stretch) |
 | offset | at least -10, at most 10 | 3.68 | +6.32 | mV | fast | schematic, core and ddcc extracted | met (stretch) |
-| offset_mean | at least -10, at most 10 | 1.409 | +8.59 | mV | slow, mean of 40 samples | schematic, core and ddcc extracted | met (stretch) |
-| offset_sigma | at most 10 | 16.5 | -6.5 | mV | slow, sigma of 40 samples | schematic, core and ddcc extracted | missed (stretch) |
+| offset_mean | at least -10, at most 10 | 2.231 | +7.77 | mV | slow, mean of 40 samples | schematic, core and ddcc extracted | met (stretch) |
+| offset_sigma | at most 10 | 17.05 | -7.05 | mV | slow, sigma of 40 samples | schematic, core and ddcc extracted | missed (stretch) |
 | order_run_offset | at most 10 | 2.077 | +7.92 | mV | tt order=2 | schematic, core and ddcc extracted | met |
-| order_pd_current | at most 1 | 0.01033 | +0.99 | uA | tt order=2 | schematic, core and ddcc extracted | met |
-| order_park_error | at most 20 | 0.01291 | +20 | mV | tt order=3 | schematic, core and ddcc extracted | met |
+| order_pd_current | at most 1 | 0.0155 | +0.985 | uA | tt order=4 | schematic, core and ddcc extracted | met |
+| order_park_error | at most 20 | 0.01503 | +20 | mV | tt order=4 | schematic, core and ddcc extracted | met |
 <!-- end of results -->
 
 The datasheet, with the key parameters over the corners, the conveyor model, the yield estimate and
@@ -123,7 +123,7 @@ An unused input is tied to the common mode through the same 1 kOhm source impeda
 |---|---|---|
 | bias | NMOS and PMOS references fed from ibias, the PMOS cascode gate for the blocks | 30.7 uA with ibias |
 | ddcc | two split-tail degenerated nfet_01v8_lvt pairs in weak inversion, cascoded first-stage mirror, class-AB X stage (a 30 uA class-A sink and a push device coupled from the first stage) with boosted cascodes and an identical Z copy, Miller capacitor with a series resistor driven from a follower of X | 131.9 uA |
-| core | CC2 (a ddcc) with C2 and its lead device, R3a, R3b, R4 with a closed copy of the q5 switch, the q5 transmission gate and its inverter, the trims of the Q loop, and the switch that parks C4 on rz while q5 is low | not measured on its own |
+| core | CC2 (a ddcc) with C2 and its lead device, R3a, R3b, R4 with a closed copy of the q5 switch, the q5 transmission gate and its inverter, the trims of the Q loop, and C4 with its switch and the device that parks it on vref while q5 is low | not measured on its own |
 | buffer | two-stage Miller amplifier with a capacitor-coupled push on its output sink | 150.3 uA |
 | passives | R1 and R2 as tapped strings of res_high_po with a native switch on each tap, C1, a triode device for each code in series with C2's lead, and the taps' drivers | not measured on its own |
 | trim_ctrl | the decoder of trim[4:0] and en into tap0 to tap31, SystemVerilog (`rtl/trim_ctrl.sv`) | static |
@@ -142,9 +142,11 @@ on-resistance spreads over the corners as the followers' lag does, so the lead i
 through C2 cancels the lag at every corner (`w0loop` testbench). Part of that lead is a triode
 device for each trim code in the passives cell, in series with the core's and biased the same way,
 because the lag grows as the strings shorten (see Trim). A capacitor with a resistor in series
-across R3a leads the Q loop alone, and a capacitor across R4, switched in by q5, holds the Q loop when
-q5 is high, and its plate is parked on rz while q5 is low, so that a change of q5 leaves vout within
-20 mV (`q5_step` testbench). R4 returns through a closed copy of the q5 switch, so that R3 and R4 carry the same
+across R3a leads the Q loop alone. With q5 high, C4 across R4 cancels the lead that the capacitance on
+x3 and on the off q5 switch gives the Q loop through R3b, so that the Q-5 pole pair sits on the
+notch's null. That lead scales with a fixed capacitance over the passives' corners, so C4 is a gate
+capacitor rather than a MIM one. C4 is parked on vref while q5 is low, so that a change of q5 leaves
+vout within 20 mV (`q5_step` testbench). R4 returns through a closed copy of the q5 switch, so that R3 and R4 carry the same
 on-resistance with q5 low. R3b ends in a short segment that sets Q 5 at tt. The reasons and the runs
 behind them are in `doc/notes`, and the review of the plan in `doc/design_review.rst`.
 
@@ -236,7 +238,8 @@ CI does, and fails if any of them fails. `make blocks` runs the block testbenche
 records their output in `doc/blocks.txt`. `make crossings` runs them and the filter's lp, bp, notch, swing,
 q5_step, trim and trim_drift testbenches at the crossings of the ranges that the locked corners leave out (`bench/crossings.toml`:
 ss and ff at the other temperature, ff at 85 C on 1.62 V, and the passives' corners against the
-transistors') into `doc/crossings.txt`, which CI does not run. `make readme` rewrites the results table
+transistors), and lp, bp and notch at the other crossings of supply and temperature, into
+`doc/crossings.txt`, which CI does not run. It runs `JOBS` testbenches at once (every core by default). `make readme` rewrites the results table
 above from the last sign-off run, and `make layout-plot` redraws the layout pictures. `make datasheet`
 rewrites the datasheet's tables and plots from the last sign-off run, the yield run (`make yield`) and
 `make lp-schematic`, which runs the lowpass at every corner with every cell on its schematic and

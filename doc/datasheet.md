@@ -74,44 +74,44 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF 
 
 | Row | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.939 | 0.7664 | 1.187 | MHz | schematic, core and ddcc extracted |
-| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.939 | 0.7664 | 1.187 | MHz | schematic, core and ddcc extracted |
-| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.977 | 5.009 | 5.094 |  | schematic, core and ddcc extracted |
+| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.9382 | 0.7659 | 1.186 | MHz | schematic, core and ddcc extracted |
+| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.9382 | 0.7659 | 1.186 | MHz | schematic, core and ddcc extracted |
+| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.969 | 4.998 | 5.091 |  | schematic, core and ddcc extracted |
 | lp_mismatch | Share of 40 mismatch samples at slow, 1.62 V, whose lowpass DC gain is within 0 dB +-0.5 dB and Q within 0.7071 +-15% |  | 1 (mean of 40 samples) |  |  | schematic, core and ddcc extracted |
-| thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -51.35 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
-| thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -51.35 | -53.22 | -52 | dBc | schematic, core and ddcc extracted |
-| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 35.47 | 39.51 | 34.54 | dB | schematic, core and ddcc extracted |
-| noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise | 132 |  |  | uVrms | schematic, core and ddcc extracted |
+| thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -51.35 | -53.21 | -51.99 | dBc | schematic, core and ddcc extracted |
+| thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -51.35 | -53.21 | -51.99 | dBc | schematic, core and ddcc extracted |
+| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 35.73 | 42.46 | 37.28 | dB | schematic, core and ddcc extracted |
+| noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise | 132.1 |  |  | uVrms | schematic, core and ddcc extracted |
 | power | Power from the supply and the reference current, at rest after a supply ramp | 1.36 |  |  | mW | schematic, core and ddcc extracted |
 | modes_typical | Whole filter on transistors: modes of five (lowpass, bandpass, highpass, notch, allpass) whose response has its shape, typical | 5 |  |  |  | schematic, core and ddcc extracted |
 | modes_corners | Whole filter on transistors: modes of five whose response has its shape, every corner | 5 | 5 | 5 |  | schematic, core and ddcc extracted |
-| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 64.37 | 78.44 | 51.74 | deg | schematic, core and ddcc extracted |
-| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 1.849 | 1.573 | 2.099 | % | model against schematic, core and ddcc extracted |
-| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.91 | -44.29 | -38.86 | dBc | schematic, core and ddcc extracted |
-| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 14.81 | 17.15 | 11.12 | mV | schematic, core and ddcc extracted |
-| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.0376 | 0.03936 | 0.2936 | us | schematic, core and ddcc extracted |
-| trimmed_f0 | Lowpass f0 at the code that the trim search finds at the corner's own conditions | 1.006 | 0.9934 | 0.9931 | MHz | schematic, core and ddcc extracted |
-| trim_step | Largest lowpass f0 step between neighbouring codes, over all 32 codes | 2.608 |  |  | % | schematic, core and ddcc extracted |
+| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 64.46 | 78.16 | 52.28 | deg | schematic, core and ddcc extracted |
+| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 2.023 | 1.722 | 2.297 | % | model against schematic, core and ddcc extracted |
+| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.86 | -44.29 | -39.04 | dBc | schematic, core and ddcc extracted |
+| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 12.75 | 8.601 | 15.31 | mV | schematic, core and ddcc extracted |
+| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.02354 | 0.04736 | 0.2909 | us | schematic, core and ddcc extracted |
+| trimmed_f0 | Lowpass f0 at the code that the trim search finds at the corner's own conditions | 1.005 | 0.9927 | 0.9922 | MHz | schematic, core and ddcc extracted |
+| trim_step | Largest lowpass f0 step between neighbouring codes, over all 32 codes | 2.607 |  |  | % | schematic, core and ddcc extracted |
 | trim_monotonic | Every lowpass f0 step between neighbouring codes in one direction (1: f0 falls at every code) | 1 |  |  |  | schematic, core and ddcc extracted |
-| trim_q_lp | Largest deviation of the lowpass Q from 0.7071 at codes 0 and 31 | 3.556 | 3.959 | 4.048 | % | schematic, core and ddcc extracted |
-| trim_q_bp | Largest deviation of the Q-5 bandpass Q from 5 at codes 0, 16 and 31 | 2.928 | 1.626 | 3.107 | % | schematic, core and ddcc extracted |
+| trim_q_lp | Largest deviation of the lowpass Q from 0.7071 at codes 0 and 31 | 3.675 | 4.045 | 4.196 | % | schematic, core and ddcc extracted |
+| trim_q_bp | Largest deviation of the Q-5 bandpass Q from 5 at codes 0, 16 and 31 | 3.032 | 1.81 | 3.425 | % | schematic, core and ddcc extracted |
 | trim_logic_failures | Failed checks of the trim decoder's testbench: every code with en high and low, en edges at several codes, no x or z, exactly one tap closed while en is high and none while it is low | 0 |  |  |  | configured |
 | trim_flow_setup_slack | Worst setup slack of the routed trim decoder, 10 MHz virtual clock, slow and fast Liberty, 5% derate | 57.37 |  |  | ns | configured |
 | trim_flow_hold_slack | Worst hold slack of the routed trim decoder, slow and fast Liberty (the fast one at 1.95 V, below the supply's 1.98 V), 5% derate | 0.5 |  |  | ns | configured |
 | trim_flow_drc | KLayout DRC violations in the trim decoder's GDS (the flow's sky130hd deck) | 0 |  |  |  | configured |
 | trim_flow_cells | Standard cells of the routed trim decoder, fill and tap cells aside, recorded with the flow's rows | 82 |  |  |  | configured |
-| pd_current | Supply current with en low, the host's reference source on vdd counted, mean of the last 20 us of 180 us | 0.00847 |  |  | uA | schematic, core and ddcc extracted |
-| pd_current_every_corner | Supply current with en low at every corner, against the typical corner's 1 uA | 0.00847 | 0.003637 | 0.5877 | uA | schematic, core and ddcc extracted |
+| pd_current | Supply current with en low, the host's reference source on vdd counted, mean of the last 20 us of 180 us | 0.01094 |  |  | uA | schematic, core and ddcc extracted |
+| pd_current_every_corner | Supply current with en low at every corner, against the typical corner's 1 uA | 0.01094 | 0.004088 | 0.5877 | uA | schematic, core and ddcc extracted |
 | supply_current | Supply current with en high at rest after a supply ramp, ibias from an ideal source and not counted, at every corner; no bound, as the power row bounds it at tt | 745.3 | 763.9 | 740.1 | uA | schematic, core and ddcc extracted |
-| wake_us | Time from en rising until vout stays within 1 mV of its final value, lowpass, q5 low, inputs at vcm | 11.74 | 16.53 | 7.54 | us | schematic, core and ddcc extracted |
+| wake_us | Time from en rising until vout stays within 1 mV of its final value, lowpass, q5 low, inputs at vcm | 11.71 | 16.58 | 7.52 | us | schematic, core and ddcc extracted |
 | psrr_1k | Rejection from vdd to vout at 1 kHz, lowpass, inputs at vcm | 64.82 | 54.68 | 63.33 | dB | schematic, core and ddcc extracted |
-| psrr_100k | Rejection from vdd to vout at 100 kHz, lowpass, inputs at vcm | 36.05 | 36.31 | 37.64 | dB | schematic, core and ddcc extracted |
+| psrr_100k | Rejection from vdd to vout at 100 kHz, lowpass, inputs at vcm | 36.01 | 36.26 | 37.6 | dB | schematic, core and ddcc extracted |
 | offset | vout less vcm, lowpass, inputs at vcm, nominal devices | 2.077 | -0.4919 | 3.68 | mV | schematic, core and ddcc extracted |
-| offset_mean | Mean of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 1.409 (mean of 40 samples) |  | mV | schematic, core and ddcc extracted |
-| offset_sigma | Standard deviation of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 16.5 (sigma of 40 samples) |  | mV | schematic, core and ddcc extracted |
+| offset_mean | Mean of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 2.231 (mean of 40 samples) |  | mV | schematic, core and ddcc extracted |
+| offset_sigma | Standard deviation of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 17.05 (sigma of 40 samples) |  | mV | schematic, core and ddcc extracted |
 | order_run_offset | vout less vcm while running, after vdd, ibias and en arrive in each of the six orders | 2.077 (worst of 6, at order=2) |  |  | mV | schematic, core and ddcc extracted |
-| order_pd_current | Supply current with en low, the host's current into the pin counted, after each of the six orders | 0.01033 (worst of 6, at order=2) |  |  | uA | schematic, core and ddcc extracted |
-| order_park_error | Largest distance of a parked node from its rail with en low, after each of the six orders | 0.01291 (worst of 6, at order=3) |  |  | mV | schematic, core and ddcc extracted |
+| order_pd_current | Supply current with en low, the host's current into the pin counted, after each of the six orders | 0.0155 (worst of 6, at order=4) |  |  | uA | schematic, core and ddcc extracted |
+| order_park_error | Largest distance of a parked node from its rail with en low, after each of the six orders | 0.01503 (worst of 6, at order=4) |  |  | mV | schematic, core and ddcc extracted |
 <!-- end of key parameters -->
 
 ## Input range
@@ -120,7 +120,7 @@ Each mode is rated at 0.3 Vpp at the source but the allpass, which is rated at 0
 doubles v1, v2 and the X nodes of CC1 and CC2. The `swing` row asks each mode at its rated level, at
 the lowpass f0 of the corner (the notch at 2 f0), for THD of at most -46 dBc at every corner. The
 sign-off run of 2026-12-25 meets it at tt (-47.9 dBc) and misses it at slow (-44.3 dBc, the highpass)
-and at fast (-38.9 dBc, the notch; the allpass -39.4 and the highpass -42.1), so as the runs stand
+and at fast (-39.0 dBc, the notch; the allpass -39.5 and the highpass -42.2), so as the runs stand
 the ratings hold at tt alone; the row is an open item. `make
 swing-range` drives each mode at the slow corner with rising levels, and the bandpass at Q 5 at its own
 centre frequency, and records THD at vout against the level at the source. The range of a mode ends
@@ -129,12 +129,12 @@ below the first level that misses -46 dBc.
 <!-- input range: written by make datasheet -->
 | Mode | Frequency | Largest input for -46 dBc | THD at that level | THD at 0.3 Vpp |
 |---|---|---|---|---|
-| Lowpass | 0.764 MHz | 500 mVpp | -49.7 dBc | -57.8 dBc |
+| Lowpass | 0.764 MHz | 500 mVpp | -49.6 dBc | -57.7 dBc |
 | Bandpass | 0.764 MHz | 400 mVpp | -47.7 dBc | -49.6 dBc |
-| Highpass | 0.764 MHz | 250 mVpp | -47.7 dBc | -44.3 dBc |
+| Highpass | 0.764 MHz | 250 mVpp | -47.6 dBc | -44.3 dBc |
 | Notch | 1.528 MHz | 300 mVpp | -47.5 dBc | -47.5 dBc |
 | Allpass | 0.764 MHz | 150 mVpp | -48.1 dBc | -32.3 dBc |
-| Bandpass, q5 high | 0.759 MHz | 50 mVpp | -46.8 dBc | beyond the sweep |
+| Bandpass, q5 high | 0.761 MHz | 50 mVpp | -47.4 dBc | beyond the sweep |
 
 From `make swing-range` of 2026-12-25 (`doc/swing_range.txt`), slow corner, every conveyor and the core extracted, q5 low but in the last row, levels at the source.
 <!-- end of input range -->
@@ -150,7 +150,7 @@ project's rows give targets that gate nothing.
 | Frequency | tt | slow | fast | Limit | Unit |
 |---|---|---|---|---|---|
 | 1 kHz | 64.8 | 54.7 | 63.3 | at least 40 (target) | dB |
-| 100 kHz | 36.1 | 36.3 | 37.6 | at least 30 (target) | dB |
+| 100 kHz | 36 | 36.3 | 37.6 | at least 30 (target) | dB |
 
 From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 <!-- end of supply rejection -->
@@ -166,10 +166,10 @@ corner and 40 seeded mismatch samples at slow.
 | Output offset | tt | slow | fast | Unit |
 |---|---|---|---|---|
 | Nominal devices | 2.08 | -0.492 | 3.68 | mV |
-| Mean of 40 mismatch samples |  | 1.41 |  | mV |
-| Standard deviation of 40 mismatch samples |  | 16.5 |  | mV |
+| Mean of 40 mismatch samples |  | 2.23 |  | mV |
+| Standard deviation of 40 mismatch samples |  | 17.1 |  | mV |
 
-From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics. The mean and standard deviation of the 40 samples at slow place the offset between -48.1 and 50.9 mV at 3 sigma.
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics. The mean and standard deviation of the 40 samples at slow place the offset between -48.9 and 53.4 mV at 3 sigma.
 <!-- end of output offset -->
 
 ## Supply current and power-down
@@ -185,8 +185,8 @@ with q5 low and every input at vcm (`wake` testbench).
 | Parameter | tt | slow | fast | Unit |
 |---|---|---|---|---|
 | Supply current, en high, at rest | 745.3 | 763.9 | 740.1 | uA |
-| Supply current, en low | 0.00847 | 0.003637 | 0.5877 | uA |
-| Wake-up time, en rising to vout within 1 mV | 11.74 | 16.53 | 7.54 | us |
+| Supply current, en low | 0.01094 | 0.004088 | 0.5877 | uA |
+| Wake-up time, en rising to vout within 1 mV | 11.71 | 16.58 | 7.52 | us |
 
 From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 <!-- end of supply current -->
@@ -202,17 +202,17 @@ testbench searches, at the conditions of each corner, for the code whose lowpass
 <!-- trim: written by make datasheet -->
 | Code | Lowpass f0 at tt | Against code 16 | Lowpass Q |
 |---|---|---|---|
-| 0 | 1.358 MHz | +44.6% | 0.732 |
-| 16 | 0.939 MHz | default | 0.725 |
-| 31 | 0.7043 MHz | -25.0% | 0.721 |
+| 0 | 1.356 MHz | +44.6% | 0.733 |
+| 16 | 0.9382 MHz | default | 0.726 |
+| 31 | 0.7039 MHz | -25.0% | 0.721 |
 
 From code 0 to code 31, f0 falls at every step, and the largest step between neighbouring codes is 2.61%.
 
 | Corner | f0 at code 16 | Code found | Trimmed f0 | Against 1 MHz | Lowpass Q at codes 0 and 31 | Bandpass Q at codes 0, 16 and 31 |
 |---|---|---|---|---|---|---|
-| tt | 0.939 MHz | 13 | 1.006 MHz | +0.57% | 0.732, 0.721 | 4.85, 4.98, 4.95 |
-| slow | 0.7664 MHz | 5 | 0.9934 MHz | -0.66% | 0.735, 0.72 | 5, 5.01, 4.92 |
-| fast | 1.187 MHz | 25 | 0.9931 MHz | -0.69% | 0.736, 0.725 | 5.16, 5.09, 5.04 |
+| tt | 0.9382 MHz | 13 | 1.005 MHz | +0.48% | 0.733, 0.721 | 4.85, 4.97, 4.94 |
+| slow | 0.7659 MHz | 5 | 0.9927 MHz | -0.73% | 0.736, 0.721 | 4.99, 5, 4.91 |
+| fast | 1.186 MHz | 25 | 0.9922 MHz | -0.78% | 0.737, 0.725 | 5.17, 5.09, 5.03 |
 
 From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 
@@ -225,30 +225,30 @@ out. It also runs the drift testbench, which finds the code at 27 C and holds it
 <!-- trim at the crossings: written by make datasheet -->
 | Crossing | f0 at code 16 | Code found | Trimmed f0 | Against 1 MHz |
 |---|---|---|---|---|
-| ss_hot | 0.7236 MHz | 2 | 1 MHz | +0.02% |
-| ff_cold | 1.255 MHz | 28 | 0.9925 MHz | -0.75% |
-| ff_hot_low_supply | 1.18 MHz | 24 | 1.006 MHz | +0.64% |
-| ss_low_rc | 1.279 MHz | 28 | 1.007 MHz | +0.66% |
-| ff_high_rc | 0.7099 MHz | 1 | 0.9998 MHz | -0.02% |
+| ss_hot | 0.7232 MHz | 2 | 0.9995 MHz | -0.05% |
+| ff_cold | 1.254 MHz | 28 | 0.9917 MHz | -0.83% |
+| ff_hot_low_supply | 1.179 MHz | 24 | 1.006 MHz | +0.56% |
+| ss_low_rc | 1.278 MHz | 28 | 1.006 MHz | +0.60% |
+| ff_high_rc | 0.7093 MHz | 1 | 0.9988 MHz | -0.12% |
 
 | Corner | Code found at 27 C | f0 at 27 C | f0 at -40 C | f0 at 85 C |
 |---|---|---|---|---|
-| ss_hot | 3 | 1.008 MHz | 1.038 MHz (+3.82%) | 0.9772 MHz (-2.28%) |
-| ff_cold | 26 | 1.004 MHz | 1.029 MHz (+2.88%) | 0.975 MHz (-2.50%) |
-| ff_hot_low_supply | 26 | 0.9986 MHz | 1.023 MHz (+2.33%) | 0.97 MHz (-3.00%) |
-| ss_low_rc | 27 | 1 MHz | 1.025 MHz (+2.50%) | 0.9742 MHz (-2.58%) |
-| ff_high_rc | 2 | 1.009 MHz | 1.039 MHz (+3.89%) | 0.9763 MHz (-2.37%) |
-| tt | 13 | 1.006 MHz | 1.034 MHz (+3.36%) | 0.9765 MHz (-2.35%) |
-| slow | 3 | 1.008 MHz | 1.038 MHz (+3.82%) | 0.9772 MHz (-2.28%) |
-| fast | 26 | 1.004 MHz | 1.029 MHz (+2.88%) | 0.975 MHz (-2.50%) |
+| ss_hot | 3 | 1.007 MHz | 1.037 MHz (+3.74%) | 0.9765 MHz (-2.35%) |
+| ff_cold | 26 | 1.003 MHz | 1.028 MHz (+2.79%) | 0.9741 MHz (-2.59%) |
+| ff_hot_low_supply | 26 | 0.9978 MHz | 1.022 MHz (+2.25%) | 0.9693 MHz (-3.07%) |
+| ss_low_rc | 27 | 0.9999 MHz | 1.024 MHz (+2.44%) | 0.9736 MHz (-2.64%) |
+| ff_high_rc | 2 | 1.008 MHz | 1.038 MHz (+3.78%) | 0.9753 MHz (-2.47%) |
+| tt | 13 | 1.005 MHz | 1.033 MHz (+3.26%) | 0.9756 MHz (-2.44%) |
+| slow | 3 | 1.007 MHz | 1.037 MHz (+3.74%) | 0.9765 MHz (-2.35%) |
+| fast | 26 | 1.003 MHz | 1.028 MHz (+2.79%) | 0.9741 MHz (-2.59%) |
 
 From `make crossings` (`doc/crossings.txt`), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics, no mismatch samples.
 <!-- end of trim at the crossings -->
 
 The trim is stated at the temperature at which it is made. A code found at 27 C and held over -40 to
-85 C moves f0 from its trimmed value by +2.5 to +3.0% at -40 C and by -2.6 to -3.3% at 85 C in the
+85 C moves f0 from its trimmed value by +2.4 to +3.0% at -40 C and by -2.6 to -3.3% at 85 C in the
 runs of the table above, most of it the temperature coefficient of res_high_po (design review P3), so
-a trim at 27 C holds f0 within +3.9% and -3.0% of 1 MHz over the temperature range, as the table's
+a trim at 27 C holds f0 within +3.8% and -3.1% of 1 MHz over the temperature range, as the table's
 percentages give. A calibration that runs while the filter runs is the
 remedy, and is later work.
 
@@ -263,9 +263,9 @@ trim_flow_hold_slack and trim_flow_drc in the key parameters). The kit has no sk
 1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V.
 
 `make cosim` runs the lowpass at tt with trim_ctrl in an ngspice d_cosim instance and records it with
-its date in `doc/cosim.txt`. On 2026-12-25, with every cell on its schematic, code 4 gave 1.2234 MHz
-through the decoder against 1.2220 MHz with the testbenches' stand-in decoder (+0.12%), and code 16
-gave 0.9335 against 0.9330 MHz (+0.05%); the mixed-signal figures are fitted to 21 tones of a
+its date in `doc/cosim.txt`. On 2026-12-25, with every cell on its schematic, code 4 gave 1.2235 MHz
+through the decoder against 1.2221 MHz with the testbenches' stand-in decoder (+0.12%), and code 16
+gave 0.9337 against 0.9332 MHz (+0.05%); the mixed-signal figures are fitted to 21 tones of a
 transient and the stand-in's to an ac analysis.
 
 ## Conveyor model
@@ -286,11 +286,11 @@ schematic.
 <!-- conveyor model: written by make datasheet -->
 | Corner | Filter, core and ddcc extracted | Filter, schematics | Model's filter | Model against core and ddcc extracted | Model against schematics | Model bandpass Q |
 |---|---|---|---|---|---|---|
-| tt | 0.93898 MHz | 0.93305 MHz | 0.95634 MHz | +1.85% | +2.50% | 4.99 |
-| slow | 0.76641 MHz | 0.76608 MHz | 0.77846 MHz | +1.57% | +1.62% | 5.05 |
-| fast | 1.1872 MHz | 1.1692 MHz | 1.2121 MHz | +2.10% | +3.67% | 5.1 |
+| tt | 0.93819 MHz | 0.9338 MHz | 0.95717 MHz | +2.02% | +2.50% | 4.99 |
+| slow | 0.76594 MHz | 0.76672 MHz | 0.77913 MHz | +1.72% | +1.62% | 5.04 |
+| fast | 1.186 MHz | 1.1701 MHz | 1.2132 MHz | +2.30% | +3.69% | 5.11 |
 
-The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-25 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by +0.04 to +1.54% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.62 to +3.67% from the schematic filter, against +1.57 to +2.10% from the filter that the model_f0 row compares it with.
+The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-25 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by -0.10 to +1.36% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.62 to +3.69% from the schematic filter, against +1.72 to +2.30% from the filter that the model_f0 row compares it with.
 <!-- end of conveyor model -->
 
 ## Yield
@@ -299,12 +299,13 @@ The extracted and model columns are the lp_f0 row and the `model` bench of the s
 mismatch runs at the slow corner and solves 10,000 samples of the lowpass and of the Q 5 bandpass
 (`doc/yield.md`, seed 7, run on 2026-12-25, the conveyors and the core extracted and the bias, the
 buffers and the passives on their schematics). 9,999 samples hold the lp_mismatch criteria and every
-one holds the bp_q criterion. The nearest limit lies 3.7 sigma from the mean lowpass gain and 5.7
-sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 0.85 times that of the 40
-transistor samples of the lp_mismatch row, 1.3 standard errors of a 40-sample sigma apart, and its
-sigma of the lowpass Q is 0.75 times theirs, 2.2 standard errors apart, so the model understates the
-spread of Q. The closed form on the 200 measured parameter sets gives the same Q spread as the draws,
-so the gap lies in what the model leaves out, such as the bias and buffers' mismatch
+one holds the bp_q criterion. The nearest limit lies 3.7 sigma from the mean lowpass gain and 5.5
+sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 0.95 times that of the 40
+transistor samples of the lp_mismatch row, 0.4 standard errors of a 40-sample sigma apart, and its
+sigma of the lowpass Q is 0.79 times theirs, 1.9 standard errors apart, so the model tends to
+understate the spread of Q. In the run of the yield-draws note the closed form on the 200 measured
+parameter sets gave the same Q spread as the draws, so the gap lies in what the model leaves out, such
+as the bias and buffers' mismatch
 (`doc/notes/yield-draws.rst`).
 
 ## Plots

@@ -18,22 +18,22 @@ change. The lowpass is held when its gain at 1 kHz is within 0 +-0.5 dB and its 
 
 | Spread | Mean | Sigma | Least | Most |
 |---|---|---|---|---|
-| Lowpass gain, dB, model, 10000 samples | -0.1153 | 0.103 | -0.5236 | 0.2727 |
-| Lowpass gain, dB, transistors, 40 samples | -0.119 | 0.122 | -0.38 | 0.2806 |
-| Lowpass Q, model, 10000 samples | 0.717 | 0.0103 | 0.6785 | 0.7583 |
-| Lowpass Q, transistors, 40 samples | 0.728 | 0.0137 | 0.6862 | 0.752 |
-| Bandpass Q, model, 10000 samples | 5.05 | 0.0972 | 4.677 | 5.436 |
+| Lowpass gain, dB, model, 10000 samples | -0.1153 | 0.103 | -0.5239 | 0.2725 |
+| Lowpass gain, dB, transistors, 40 samples | -0.1095 | 0.103 | -0.3336 | 0.1036 |
+| Lowpass Q, model, 10000 samples | 0.7164 | 0.0102 | 0.678 | 0.7575 |
+| Lowpass Q, transistors, 40 samples | 0.7257 | 0.0121 | 0.7062 | 0.7545 |
+| Bandpass Q, model, 10000 samples | 5.045 | 0.0973 | 4.671 | 5.429 |
 
 ## Against the transistor samples
 
 The 40 transistor samples are those of the lp_mismatch row, with the same seeds. The model's sigma is
-0.85 times the transistors' for the lowpass gain and
-0.75 times for its Q.
-The standard error of a sigma taken from 40 samples is about 11%, and the model's sigmas lie 1.3 and 2.2 standard errors from the transistors', so the spreads disagree on the lowpass Q (more than two standard errors).
+1.00 times the transistors' for the lowpass gain and
+0.84 times for its Q.
+The standard error of a sigma taken from 40 samples is about 11%, and the model's sigmas lie 0.0 and 1.4 standard errors from the transistors', so the spreads agree within two standard errors.
 The means differ by
-+0.004 dB in gain and by
--1.51% in Q. The nominal filters of the `model` bench differ by
--1.22% in Q. The model's filter carries the core's schematic, the
+-0.006 dB in gain and by
+-1.27% in Q. The nominal filters of the `model` bench differ by
+-1.36% in Q. The model's filter carries the core's schematic, the
 transistor filter the extracted layout of each drawn cell.
 All 40 transistor samples held, which shows a yield above 93% at 95% confidence and no more. The model places the nearest limit
 3.7 sigma from the mean lowpass gain,
@@ -45,8 +45,8 @@ low and with q5 high as two separate instances.
 
 ## Model and closed form
 
-Nominal model filter at slow: lowpass gain -0.1146 dB, Q 0.7169, bandpass Q
-5.051. The closed form at the mean parameters gives lowpass gain
--0.1407 dB, Q 0.7201 and bandpass Q 5.164. It carries
+Nominal model filter at slow: lowpass gain -0.1146 dB, Q 0.7163, bandpass Q
+5.045. The closed form at the mean parameters gives lowpass gain
+-0.1407 dB, Q 0.7201 and bandpass Q 5.171. It carries
 the leads on C2 and across R3a and C4, but leaves out the q5 switches, the reference buffer and
 the 1 kOhm sources, which only the ngspice filter has.

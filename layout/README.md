@@ -67,9 +67,9 @@ follower output (fb) come first, nearest the risers, so that their tracks are sh
 |---|---|---|
 | conveyor | the cell `ddcc` (CC2) | its own |
 | c2 | C2 units in two rows, top plates toward the channel between them | none |
-| q_resistors | Ca and its series resistor, the q array with shorted dummies at both ends, trim unit, C4 | substrate ties (vss) |
-| switch_n | q5 transmission gate NMOS and its closed copy, C4 parking switch, inverter NMOS, C2 lead devices | substrate ties (vss) |
-| switch | q5 transmission gate PMOS and its closed copy, C4 switch, inverter PMOS, lead bias PMOS | n-well ties (vdd) |
+| q_resistors | Ca and its series resistor, the q array with shorted dummies at both ends, trim unit | substrate ties (vss) |
+| switch_n | q5 transmission gate NMOS and its closed copy, C4 switch NMOS and parking switch, C4 (a gate capacitor), inverter NMOS, C2 lead devices | substrate ties (vss) |
+| switch | q5 transmission gate PMOS and its closed copy, C4 switch PMOS, inverter PMOS, lead bias PMOS | n-well ties (vdd) |
 
 The channel under the conveyor joins its pins for z, vbp, vdd and vss to the core's risers. A core
 port that only the conveyor uses gets no track or riser.
@@ -112,8 +112,8 @@ beside every Z-side net.
 
 The X node of CC3 sees every femtofarad on r3 and on r3m behind R3a, so the q network is drawn
 around them. r3 and r3m stay in the channel below the q array and in the drain channels of the two
-switch blocks directly underneath. The top plate of Ca faces down to r3 and the top plate of C4
-faces up to rz, so rz runs in the channel above the array, away from r3.
+switch blocks directly underneath. The top plate of Ca faces down to r3, and rz runs in the channel
+above the array, away from r3.
 
 ## Substrate and capacitors
 
