@@ -21,10 +21,10 @@ def reading(path):
     return prefixed(path.name)
 
 
-def lowpass_file(path):
+def lowpass_file(path, **fit):
     with reading(path):
         frequency, h = read_transfer(path)
-        return frequency, h, measure.fit_lowpass(frequency, h)
+        return frequency, h, measure.fit_lowpass(frequency, h, **fit)
 
 
 def lp(folder):
@@ -54,9 +54,7 @@ NOTCH_PEAK_AGREEMENT = 0.002
 def notch(folder):
     depths, nulls, poles = {}, {}, {}
     for state in STATES:
-        path = folder / f"lp_{state}.txt"
-        with reading(path):
-            poles[state] = measure.fit_lowpass(*read_transfer(path), **NOTCH_FIT)
+        poles[state] = lowpass_file(folder / f"lp_{state}.txt", **NOTCH_FIT)[2]
         path = folder / f"notch_{state}.txt"
         with reading(path):
             frequency, h = read_transfer(path)
