@@ -59,7 +59,7 @@ vca nca 0 dc 0 ac 1
 xca nca rca sky130_fd_pr__cap_mim_m3_1 w=10.75 l=10.75
 xrca rca 0 0 sky130_fd_pr__res_high_po w=1 l=28
 vc4 nc4 0 dc 0.9 ac 1
-xc4 0 nc4 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=8.75 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xc4 0 nc4 0 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=8.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 vlead c2n 0 dc 0 ac 1
 xlead c2n vlg c2s 0 sky130_fd_pr__nfet_01v8_lvt w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 xleadd vlg vlg 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

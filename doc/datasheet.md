@@ -263,9 +263,9 @@ trim_flow_hold_slack and trim_flow_drc in the key parameters). The kit has no sk
 1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V.
 
 `make cosim` runs the lowpass at tt with trim_ctrl in an ngspice d_cosim instance and records it with
-its date in `doc/cosim.txt`. On 2026-12-25, with every cell on its schematic, code 4 gave 1.2235 MHz
-through the decoder against 1.2221 MHz with the testbenches' stand-in decoder (+0.12%), and code 16
-gave 0.9337 against 0.9332 MHz (+0.05%); the mixed-signal figures are fitted to 21 tones of a
+its date in `doc/cosim.txt`. On 2026-12-25, with every cell on its schematic, code 4 gave 1.2245 MHz
+through the decoder against 1.2230 MHz with the testbenches' stand-in decoder (+0.12%), and code 16
+gave 0.9343 against 0.9338 MHz (+0.05%); the mixed-signal figures are fitted to 21 tones of a
 transient and the stand-in's to an ac analysis.
 
 ## Conveyor model
@@ -299,13 +299,12 @@ The extracted and model columns are the lp_f0 row and the `model` bench of the s
 mismatch runs at the slow corner and solves 10,000 samples of the lowpass and of the Q 5 bandpass
 (`doc/yield.md`, seed 7, run on 2026-12-25, the conveyors and the core extracted and the bias, the
 buffers and the passives on their schematics). 9,999 samples hold the lp_mismatch criteria and every
-one holds the bp_q criterion. The nearest limit lies 3.7 sigma from the mean lowpass gain and 5.5
-sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 0.95 times that of the 40
-transistor samples of the lp_mismatch row, 0.4 standard errors of a 40-sample sigma apart, and its
-sigma of the lowpass Q is 0.79 times theirs, 1.9 standard errors apart, so the model tends to
-understate the spread of Q. In the run of the yield-draws note the closed form on the 200 measured
-parameter sets gave the same Q spread as the draws, so the gap lies in what the model leaves out, such
-as the bias and buffers' mismatch
+one holds the bp_q criterion. The nearest limit lies 3.7 sigma from the mean lowpass gain and 5.7
+sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 1.00 times that of the 40
+transistor samples of the lp_mismatch row, and its sigma of the lowpass Q is 0.84 times theirs, 1.4
+standard errors of a 40-sample sigma apart, so the model tends to understate the spread of Q. In the
+run of the yield-draws note the closed form on the 200 measured parameter sets gave the same Q spread
+as the draws, so the gap lies in what the model leaves out, such as the bias and buffers' mismatch
 (`doc/notes/yield-draws.rst`).
 
 ## Plots

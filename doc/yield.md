@@ -22,7 +22,7 @@ change. The lowpass is held when its gain at 1 kHz is within 0 +-0.5 dB and its 
 | Lowpass gain, dB, transistors, 40 samples | -0.1095 | 0.103 | -0.3336 | 0.1036 |
 | Lowpass Q, model, 10000 samples | 0.7164 | 0.0102 | 0.678 | 0.7575 |
 | Lowpass Q, transistors, 40 samples | 0.7257 | 0.0121 | 0.7062 | 0.7545 |
-| Bandpass Q, model, 10000 samples | 5.045 | 0.0973 | 4.671 | 5.429 |
+| Bandpass Q, model, 10000 samples | 5.045 | 0.0972 | 4.671 | 5.428 |
 
 ## Against the transistor samples
 
@@ -47,6 +47,6 @@ low and with q5 high as two separate instances.
 
 Nominal model filter at slow: lowpass gain -0.1146 dB, Q 0.7163, bandpass Q
 5.045. The closed form at the mean parameters gives lowpass gain
--0.1407 dB, Q 0.7201 and bandpass Q 5.171. It carries
+-0.1407 dB, Q 0.7201 and bandpass Q 5.169. It carries
 the leads on C2 and across R3a and C4, but leaves out the q5 switches, the reference buffer and
 the 1 kOhm sources, which only the ngspice filter has.
