@@ -88,8 +88,9 @@ def test_poles_off_the_zeros_at_q5(tmp_path, offset):
 def test_feedthrough_misleads_the_three_pole_fit():
     # the lowpass fit of the other benches puts this pair next to the null; the notch's own fit does not
     h = filter_q5("lp", 0.93e6)
-    assert fit_lowpass(BENCH_FREQUENCY, h).f0 == pytest.approx(0.93e6, rel=1e-2)
-    assert abs(fit_lowpass(BENCH_FREQUENCY, h).f0 / 0.93e6 - 1) > 1e-3
+    three_pole = fit_lowpass(BENCH_FREQUENCY, h).f0
+    assert three_pole == pytest.approx(0.93e6, rel=1e-2)
+    assert abs(three_pole / 0.93e6 - 1) > 1e-3
     assert fit_lowpass(BENCH_FREQUENCY, h, zeros=3, poles=4, high=5e6).f0 == pytest.approx(0.93e6, rel=2e-4)
 
 
