@@ -11,7 +11,9 @@ Fix: the fit carries one real zero as well as the extra pole. With q5 low the f0
 q5 high the residual fell to 1.3%. A fitted zero below f0 is rejected, so a bandpass is not taken for
 a lowpass.
 
-This fit still leaves 2.4% residual with q5 high at tt and puts the q-5 pole pair 0.4% away from the
-bandpass peak, next to the notch's null. The notch testbench therefore fits its lowpass with a model of
-its own (the q-5 pole pair note). The lowpass, modes, trim and model testbenches fit q5 low
-responses, where this fit lies within 0.1% of the others.
+This fit still leaves 1.8 to 2.3% rms residual with q5 high and puts the q-5 pole pair about 0.3% away
+from the bandpass peak at tt, slow and fast (the notch runs of the sign-off run of 2026-12-25), so the
+notch testbench fits its lowpass with a model of its own (the q-5 pole pair note). The lowpass, modes,
+trim and model testbenches fit q5 low responses, where this fit leaves under 0.5% residual. The broad
+pair at Q 0.707 is less well pinned there: the notch's fit of three zeros and four poles puts it 0.5,
+0.8 and 1.1% lower at slow, tt and fast in the same runs.

@@ -16,9 +16,10 @@ fitted band. At Q 5 an offset d between the poles and the zeros leaves about 2 Q
 so an error of 0.4% in the pair costs 6 dB of depth.
 
 Fix: the notch testbench fits its lowpass with three zeros and four poles from 50 kHz to 5 MHz and
-takes the complex pair of least magnitude, which leaves 0.09% residual with q5 high and 0.26% with q5
-low at tt. The fit must leave under 0.5%, and the pair with q5 high must lie within 0.2% of the peak of
-a q-5 bandpass run in the same deck (0.9283 against 0.9286 MHz at tt), or the post script fails. Its
+takes the complex pair of least magnitude, which left 0.09% residual with q5 high and 0.26% with q5
+low at tt on the circuit before the fix. The fit must leave under 0.5%, and the pair with q5 high must
+lie within 0.2% of the peak of a q-5 bandpass run in the same deck (0.9283 against 0.9286 MHz there),
+or the post script fails. Its
 test builds a q-5 notch with the filter's feedthrough zeros and conveyor poles and its zeros 0.5% off
 the poles, which reads about 26 dB.
 
