@@ -61,9 +61,9 @@ blocks: setup
 	   done; done ) > build/blocks/blocks.txt
 	cp build/blocks/blocks.txt doc/blocks.txt
 
-# block testbenches, the filter's lp, bp, notch, swing and q5_step, the trim search at the corner's own
+# block testbenches, the filter's lp, bp, notch, swing, q5_step and loops, the trim search at the corner's own
 # conditions and the code found at 27 C held at -40 and 85 C, at the crossings of the ranges
-# (bench/crossings.toml); the supply crossings run the filter's short testbenches alone. Each run has
+# (bench/crossings.toml); the supply crossings run lp, bp, notch and loops alone. Each run has
 # its own folder, JOBS of them at once, and the record lists them in the order below.
 CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_low_rc ff_high_rc
 SUPPLY_CROSSINGS := ff_cold_low_supply tt_cold_low_supply tt_hot_low_supply tt_cold_high_supply ss_hot_high_supply
@@ -71,9 +71,9 @@ JOBS ?= $(shell nproc)
 crossings: setup
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@netlists=$$(python -m biquad.report --netlists bench/crossings.toml) || exit 1; \
-	( for corner in $(CROSSINGS); do for bench in $(BLOCKS) lp bp notch swing q5_step trim trim_drift; do \
+	( for corner in $(CROSSINGS); do for bench in $(BLOCKS) lp bp notch swing q5_step trim trim_drift loops; do \
 	    echo "$$corner $$bench"; done; done; \
-	  for corner in $(SUPPLY_CROSSINGS); do for bench in lp bp notch; do echo "$$corner $$bench"; done; done; \
+	  for corner in $(SUPPLY_CROSSINGS); do for bench in lp bp notch loops; do echo "$$corner $$bench"; done; done; \
 	  for corner in $(CORNERS); do echo "$$corner trim_drift"; done ) > build/crossings/runs.txt; \
 	xargs -P $(JOBS) -L 1 sh -c 'signoff sim bench/crossings.toml $$1 --corner $$0 --samples 0 \
 	  --out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1' < build/crossings/runs.txt; \

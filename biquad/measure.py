@@ -275,6 +275,17 @@ MODES = {
 }
 
 
+def return_ratio(voltage_ratio, current_ratio):
+    """Return ratio T of a loop broken at one node, from Middlebrook's double injection.
+
+    voltage_ratio is Tv = -v(driving side)/v(sensing side) across a series source at the break, and
+    current_ratio is Ti = i(into the driving side)/i(into the sensing side) for a current injected at
+    the break's node. T = (Tv Ti - 1)/(Tv + Ti + 2) whatever the two impedances at the break; Tv
+    alone tends to T only while the sensing side's impedance is large against the driving side's.
+    """
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def phase_margin(frequency, loop_gain):
     """Crossover frequency and phase margin of a loop gain T, negative feedback at phase 0.
 

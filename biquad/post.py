@@ -205,14 +205,25 @@ def modes(folder):
     return figures
 
 
+def loop_gain(folder, name, state):
+    """Frequency and return ratio of one loop break, from its voltage run and its current run."""
+    voltage, current = (folder / f"loop_{name}_{state}_{run}.txt" for run in ("v", "i"))
+    with reading(voltage):
+        frequency, h = read_transfer(voltage)
+    with reading(current):
+        frequency_i, ti = read_transfer(current)
+        if frequency_i.shape != frequency.shape or not np.allclose(frequency_i, frequency, rtol=1e-9):
+            raise MeasureError(f"frequencies differ from those of {voltage.name}")
+    return frequency, measure.return_ratio(-h, ti)
+
+
 def loops(folder):
     margins = {}
     for name in LOOPS:
         for state in STATES:
-            path = folder / f"loop_{name}_{state}.txt"
-            with reading(path):
-                frequency, h = read_transfer(path)
-                margins[name, state] = measure.phase_margin(frequency, -h)
+            frequency, loop = loop_gain(folder, name, state)
+            with prefixed(f"loop_{name}_{state}"):
+                margins[name, state] = measure.phase_margin(frequency, loop)
 
     figures = {"pm_min_deg": min(margin for _, margin in margins.values())}
     for (name, state), (crossover, margin) in margins.items():

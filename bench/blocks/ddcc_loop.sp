@@ -15,7 +15,8 @@ rload x ref 11.85k
 cload x 0 50f
 vz z 0 {vcm}
 
-* the signal runs from xs through the amplifier to x, so the return ratio is -v(x)/v(xs)
+* the signal runs from xs through the amplifier to x, so the return ratio is -v(x)/v(xs) while the sense
+* gate's impedance is large against that of x; the filter's loops testbench takes double injection
 .control
 save v(x) v(xs) v(xdut.dx) v(xdut.dz)
 
