@@ -83,7 +83,7 @@ xgz gz vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ copy of xgx
 xfx vdd x fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate on x, short for speed
 xsf fb vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 ua
 xcc a fz sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 290 ff, sized with every conveyor extracted
-xrz fz fb vss sky130_fd_pr__res_high_po w=1 l=15.4 $ about 5k, its zero near 100 mhz lifts cc3's margin with q5 high
+xrz fz fb vss sky130_fd_pr__res_high_po w=1 l=22 $ about 7k, its zero near 75 mhz lifts cc3's margin with q5 high; longer flattens the loop gain past its crossover
 
 * a small direct capacitor keeps the compensation above the follower pole, at about 0.5 deg of copy lead with 141k
 xcd a x sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25

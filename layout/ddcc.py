@@ -29,9 +29,12 @@ BLOCK_GAP = 3000
 ROW_MARGIN = {"mos": 700, "res": 700, "cap": 3500, "cell": 1000}
 PORT_DROP = 1500
 
-# resistors are cut into series segments of at most this length, or into the count that SEGMENTS gives
+# resistors are cut into series segments of at most this length, or into the count that SEGMENTS gives.
+# the miller resistor stays one 22 um segment: cut in two, its second joint moved the resistor row's
+# tracks, fb coupled 25 ff more to sb1 and 21 ff less to sb2, and the notch at fast fell from 37 to
+# 28 db.
 RESISTOR_SEGMENT_UM = 20.0
-SEGMENTS = {"xrp": 40}
+SEGMENTS = {"xrp": 40, "xrz": 1}
 
 GENERATORS = {
     "sky130_fd_pr__nfet_01v8": ("sky130_fd_pr__nfet_01v8", "mos"),

@@ -18,7 +18,8 @@ The scripts read every device by instance name, so a new size in the netlists is
 `make layout`. Transistors are split into an even number of fingers of at most 10 um, and resistors
 into series segments of at most 20 um. LVS merges both again. Ca's series resistor (`xrca`) is cut
 into three segments, so that its ends reach opposite channels, and the push gate's resistor (`xrp`,
-2 mm) into 40, so that its block stays narrow. The unit counts of C2 (`xc2a`, ...), R3b (`xr3b01`,
+2 mm) into 40, so that its block stays narrow. The Miller resistor (`xrz`, 22 um) stays one segment,
+so that the resistor row's tracks keep fb away from pair b's sources. The unit counts of C2 (`xc2a`, ...), R3b (`xr3b01`,
 ...) and R4 follow the netlist.
 
 ## Floorplan
