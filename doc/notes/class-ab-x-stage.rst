@@ -75,8 +75,9 @@ kept 44.5 degrees of margin, because the 48/1 pairs put their gate on x. The pus
 from node a through ``xcp``, slowed every follower, most at fast where the drivers' gain into R2 is
 lowest, so the w0 loop lagged 0.5 degrees more at fast than at tt and the notch with q5 high fell to
 23 dB there. The present circuit has 32/0.7 um pairs, push devices of 8/0.25 um (a quarter of the gate
-area), and a 5 kOhm resistor in series with a smaller Miller capacitor, whose zero near 100 MHz lifts
-the margin to 51.8 degrees at fast. C2's lead device (6.1 um) and C4 (25 um square) were sized again,
+area), and a resistor in series with a smaller Miller capacitor, whose zero lifts the margin: with
+5 kOhm, 51.8 degrees at fast as a series source alone read it (7 kOhm since, after double injection,
+``doc/notes/stability-double-injection.rst``). C2's lead device (6.1 um) and C4 (25 um square) were sized again,
 which brings the notch to 36.1, 40.5 and 33.4 dB at tt, slow and fast (``signoff run
 signoff/biquad.toml`` of 2026-12-24).
 
