@@ -46,25 +46,25 @@ Figures from `signoff run signoff/biquad.toml` of 2026-12-25 (SIGNOFF OPEN), wit
 |---|---|---|---|---|---|---|---|
 | lp_f0 | at least 0.75, at most 1.25 | 0.7659 | +0.0159 | MHz | slow | schematic, core and ddcc extracted | met |
 | lp_f0_15pct | at least 0.85, at most 1.15 | 0.7659 | -0.0841 | MHz | slow | schematic, core and ddcc extracted | missed (stretch) |
-| bp_q | at least 4.4, at most 5.6 | 5.091 | +0.509 |  | fast | schematic, core and ddcc extracted | met |
+| bp_q | at least 4.4, at most 5.6 | 5.094 | +0.506 |  | fast | schematic, core and ddcc extracted | met |
 | lp_mismatch | at least 0.95 | 1 | +0.05 |  | slow, mean of 40 samples | schematic, core and ddcc extracted | met |
 | thd | at most -46 | -51.35 | +5.35 | dBc | tt | schematic, core and ddcc extracted | met |
 | thd_56 | at most -56 | -51.35 | -4.65 | dBc | tt | schematic, core and ddcc extracted | missed (stretch) |
-| notch_depth | at least 30 | 35.73 | +5.73 | dB | tt | schematic, core and ddcc extracted | met |
+| notch_depth | at least 30 | 35.67 | +5.67 | dB | tt | schematic, core and ddcc extracted | met |
 | noise | at most 150 | 132.1 | +17.9 | uVrms | tt | schematic, core and ddcc extracted | met |
 | power | at most 1.5 | 1.36 | +0.14 | mW | tt | schematic, core and ddcc extracted | met |
 | modes_typical | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
 | modes_corners | at least 5 | 5 | +0 |  | tt | schematic, core and ddcc extracted | met |
-| stability | at least 45 | 52.28 | +7.28 | deg | fast | schematic, core and ddcc extracted | met |
-| model_f0 | at most 3 | 2.297 | +0.703 | % | fast | model against schematic, core and ddcc extracted | met |
-| swing_thd | at most -46 | -39.04 | -6.96 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
-| q5_glitch | at most 20 | 15.31 | +4.69 | mV | fast | schematic, core and ddcc extracted | met |
-| q5_settle | at most 10 | 0.2909 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
-| trimmed_f0 | at least 0.97, at most 1.03 | 0.9922 | +0.0222 | MHz | fast | schematic, core and ddcc extracted | met |
-| trim_step | at most 3 | 2.607 | +0.393 | % | tt | schematic, core and ddcc extracted | met |
+| stability | at least 45 | 45.96 | +0.961 | deg | fast | schematic, core and ddcc extracted | met |
+| model_f0 | at most 3 | 2.309 | +0.691 | % | fast | model against schematic, core and ddcc extracted | met |
+| swing_thd | at most -46 | -39.14 | -6.86 | dBc | fast | schematic, core and ddcc extracted | missed (pending) |
+| q5_glitch | at most 20 | 15.55 | +4.45 | mV | fast | schematic, core and ddcc extracted | met |
+| q5_settle | at most 10 | 0.2906 | +9.71 | us | fast | schematic, core and ddcc extracted | met |
+| trimmed_f0 | at least 0.97, at most 1.03 | 0.9921 | +0.0221 | MHz | fast | schematic, core and ddcc extracted | met |
+| trim_step | at most 3 | 2.603 | +0.397 | % | tt | schematic, core and ddcc extracted | met |
 | trim_monotonic | at least 1 | 1 | +0 |  | tt | schematic, core and ddcc extracted | met |
-| trim_q_lp | at most 15 | 4.196 | +10.8 | % | fast | schematic, core and ddcc extracted | met |
-| trim_q_bp | at most 6 | 3.425 | +2.58 | % | fast | schematic, core and ddcc extracted | met |
+| trim_q_lp | at most 15 | 4.277 | +10.7 | % | fast | schematic, core and ddcc extracted | met |
+| trim_q_bp | at most 6 | 3.5 | +2.5 | % | fast | schematic, core and ddcc extracted | met |
 | trim_logic_failures | at most 0 | 0 | +0 |  | tt | configured | met |
 | trim_flow_setup_slack | at least 0 | 57.37 | +57.4 | ns | tt | configured | met |
 | trim_flow_hold_slack | at least 0 | 0.5 | +0.5 | ns | tt | configured | met |
@@ -79,11 +79,11 @@ Figures from `signoff run signoff/biquad.toml` of 2026-12-25 (SIGNOFF OPEN), wit
 | psrr_1k | at least 40 | 54.68 | +14.7 | dB | slow | schematic, core and ddcc extracted | met (stretch) |
 | psrr_100k | at least 30 | 36.01 | +6.01 | dB | tt | schematic, core and ddcc extracted | met (stretch) |
 | offset | at least -10, at most 10 | 3.68 | +6.32 | mV | fast | schematic, core and ddcc extracted | met (stretch) |
-| offset_mean | at least -10, at most 10 | 2.231 | +7.77 | mV | slow, mean of 40 samples | schematic, core and ddcc extracted | met (stretch) |
-| offset_sigma | at most 10 | 17.05 | -7.05 | mV | slow, sigma of 40 samples | schematic, core and ddcc extracted | missed (stretch) |
+| offset_mean | at least -10, at most 10 | -1.568 | +8.43 | mV | slow, mean of 40 samples | schematic, core and ddcc extracted | met (stretch) |
+| offset_sigma | at most 10 | 20.29 | -10.3 | mV | slow, sigma of 40 samples | schematic, core and ddcc extracted | missed (stretch) |
 | order_run_offset | at most 10 | 2.077 | +7.92 | mV | tt order=2 | schematic, core and ddcc extracted | met |
-| order_pd_current | at most 1 | 0.0155 | +0.985 | uA | tt order=4 | schematic, core and ddcc extracted | met |
-| order_park_error | at most 20 | 0.01503 | +20 | mV | tt order=4 | schematic, core and ddcc extracted | met |
+| order_pd_current | at most 1 | 0.0155 | +0.985 | uA | tt order=6 | schematic, core and ddcc extracted | met |
+| order_park_error | at most 20 | 0.01501 | +20 | mV | tt order=6 | schematic, core and ddcc extracted | met |
 <!-- end of results -->
 
 The datasheet, with the key parameters over the corners, the conveyor model, the yield estimate and

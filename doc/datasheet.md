@@ -74,27 +74,27 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF 
 
 | Row | Parameter | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.9382 | 0.7659 | 1.186 | MHz | schematic, core and ddcc extracted |
-| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.9382 | 0.7659 | 1.186 | MHz | schematic, core and ddcc extracted |
-| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.969 | 4.998 | 5.091 |  | schematic, core and ddcc extracted |
+| lp_f0 | Lowpass f0 at Q 0.707, untrimmed, DDCC core extracted once drawn | 0.938 | 0.7659 | 1.186 | MHz | schematic, core and ddcc extracted |
+| lp_f0_15pct | Lowpass f0 within 1 MHz +-15%, untrimmed (stretch) | 0.938 | 0.7659 | 1.186 | MHz | schematic, core and ddcc extracted |
+| bp_q | Bandpass Q set to 5, untrimmed, DDCC core extracted once drawn | 4.971 | 5 | 5.094 |  | schematic, core and ddcc extracted |
 | lp_mismatch | Share of 40 mismatch samples at slow, 1.62 V, whose lowpass DC gain is within 0 dB +-0.5 dB and Q within 0.7071 +-15% |  | 1 (mean of 40 samples) |  |  | schematic, core and ddcc extracted |
 | thd | THD, 0.3 Vpp around 0.9 V at 100 kHz, lowpass mode | -51.35 | -53.21 | -51.99 | dBc | schematic, core and ddcc extracted |
 | thd_56 | THD, 0.3 Vpp at 100 kHz, lowpass mode (stretch) | -51.35 | -53.21 | -51.99 | dBc | schematic, core and ddcc extracted |
-| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 35.73 | 42.46 | 37.28 | dB | schematic, core and ddcc extracted |
+| notch_depth | Notch depth at the lowpass f0 of the same run, DDCC core extracted once drawn | 35.67 | 42.52 | 37.36 | dB | schematic, core and ddcc extracted |
 | noise | Output noise 1 kHz to 1 MHz, lowpass mode at Q 0.707, estimated from .noise | 132.1 |  |  | uVrms | schematic, core and ddcc extracted |
 | power | Power from the supply and the reference current, at rest after a supply ramp | 1.36 |  |  | mW | schematic, core and ddcc extracted |
 | modes_typical | Whole filter on transistors: modes of five (lowpass, bandpass, highpass, notch, allpass) whose response has its shape, typical | 5 |  |  |  | schematic, core and ddcc extracted |
 | modes_corners | Whole filter on transistors: modes of five whose response has its shape, every corner | 5 | 5 | 5 |  | schematic, core and ddcc extracted |
-| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 64.46 | 78.16 | 52.28 | deg | schematic, core and ddcc extracted |
-| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 2.023 | 1.722 | 2.297 | % | model against schematic, core and ddcc extracted |
-| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.86 | -44.29 | -39.04 | dBc | schematic, core and ddcc extracted |
-| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 12.75 | 8.601 | 15.31 | mV | schematic, core and ddcc extracted |
-| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.02354 | 0.04736 | 0.2909 | us | schematic, core and ddcc extracted |
-| trimmed_f0 | Lowpass f0 at the code that the trim search finds at the corner's own conditions | 1.005 | 0.9927 | 0.9922 | MHz | schematic, core and ddcc extracted |
-| trim_step | Largest lowpass f0 step between neighbouring codes, over all 32 codes | 2.607 |  |  | % | schematic, core and ddcc extracted |
+| stability | Least phase margin over the feedback amplifiers (three conveyor followers, two buffers) in their places | 57.61 | 70.37 | 45.96 | deg | schematic, core and ddcc extracted |
+| model_f0 | Verilog-A model against the transistors on lowpass f0, parameters from block runs at the same corner | 2.031 | 1.715 | 2.309 | % | model against schematic, core and ddcc extracted |
+| swing_thd | Worst THD of the five modes, each at its rated level (0.3 Vpp, the allpass 0.18 Vpp) at the lowpass f0 of the corner (the notch at 2 f0), q5 low | -47.87 | -44.3 | -39.14 | dBc | schematic, core and ddcc extracted |
+| q5_glitch | Largest output excursion after a q5 edge, inputs quiet, worse of the two edges | 13.07 | 9.149 | 15.55 | mV | schematic, core and ddcc extracted |
+| q5_settle | Time from a q5 edge until the output stays within 1 mV of its final value, inputs quiet, worse of the two edges | 0.03072 | 0.0474 | 0.2906 | us | schematic, core and ddcc extracted |
+| trimmed_f0 | Lowpass f0 at the code that the trim search finds at the corner's own conditions | 1.005 | 0.9924 | 0.9921 | MHz | schematic, core and ddcc extracted |
+| trim_step | Largest lowpass f0 step between neighbouring codes, over all 32 codes | 2.603 |  |  | % | schematic, core and ddcc extracted |
 | trim_monotonic | Every lowpass f0 step between neighbouring codes in one direction (1: f0 falls at every code) | 1 |  |  |  | schematic, core and ddcc extracted |
-| trim_q_lp | Largest deviation of the lowpass Q from 0.7071 at codes 0 and 31 | 3.675 | 4.045 | 4.196 | % | schematic, core and ddcc extracted |
-| trim_q_bp | Largest deviation of the Q-5 bandpass Q from 5 at codes 0, 16 and 31 | 3.032 | 1.81 | 3.425 | % | schematic, core and ddcc extracted |
+| trim_q_lp | Largest deviation of the lowpass Q from 0.7071 at codes 0 and 31 | 3.766 | 4.13 | 4.277 | % | schematic, core and ddcc extracted |
+| trim_q_bp | Largest deviation of the Q-5 bandpass Q from 5 at codes 0, 16 and 31 | 2.957 | 1.791 | 3.5 | % | schematic, core and ddcc extracted |
 | trim_logic_failures | Failed checks of the trim decoder's testbench: every code with en high and low, en edges at several codes, no x or z, exactly one tap closed while en is high and none while it is low | 0 |  |  |  | configured |
 | trim_flow_setup_slack | Worst setup slack of the routed trim decoder, 10 MHz virtual clock, slow and fast Liberty, 5% derate | 57.37 |  |  | ns | configured |
 | trim_flow_hold_slack | Worst hold slack of the routed trim decoder, slow and fast Liberty (the fast one at 1.95 V, below the supply's 1.98 V), 5% derate | 0.5 |  |  | ns | configured |
@@ -107,11 +107,11 @@ From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF 
 | psrr_1k | Rejection from vdd to vout at 1 kHz, lowpass, inputs at vcm | 64.82 | 54.68 | 63.33 | dB | schematic, core and ddcc extracted |
 | psrr_100k | Rejection from vdd to vout at 100 kHz, lowpass, inputs at vcm | 36.01 | 36.26 | 37.6 | dB | schematic, core and ddcc extracted |
 | offset | vout less vcm, lowpass, inputs at vcm, nominal devices | 2.077 | -0.4919 | 3.68 | mV | schematic, core and ddcc extracted |
-| offset_mean | Mean of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 2.231 (mean of 40 samples) |  | mV | schematic, core and ddcc extracted |
-| offset_sigma | Standard deviation of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 17.05 (sigma of 40 samples) |  | mV | schematic, core and ddcc extracted |
+| offset_mean | Mean of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | -1.568 (mean of 40 samples) |  | mV | schematic, core and ddcc extracted |
+| offset_sigma | Standard deviation of vout less vcm over 40 mismatch samples, lowpass, inputs at vcm |  | 20.29 (sigma of 40 samples) |  | mV | schematic, core and ddcc extracted |
 | order_run_offset | vout less vcm while running, after vdd, ibias and en arrive in each of the six orders | 2.077 (worst of 6, at order=2) |  |  | mV | schematic, core and ddcc extracted |
-| order_pd_current | Supply current with en low, the host's current into the pin counted, after each of the six orders | 0.0155 (worst of 6, at order=4) |  |  | uA | schematic, core and ddcc extracted |
-| order_park_error | Largest distance of a parked node from its rail with en low, after each of the six orders | 0.01503 (worst of 6, at order=4) |  |  | mV | schematic, core and ddcc extracted |
+| order_pd_current | Supply current with en low, the host's current into the pin counted, after each of the six orders | 0.0155 (worst of 6, at order=6) |  |  | uA | schematic, core and ddcc extracted |
+| order_park_error | Largest distance of a parked node from its rail with en low, after each of the six orders | 0.01501 (worst of 6, at order=6) |  |  | mV | schematic, core and ddcc extracted |
 <!-- end of key parameters -->
 
 ## Input range
@@ -120,7 +120,7 @@ Each mode is rated at 0.3 Vpp at the source but the allpass, which is rated at 0
 doubles v1, v2 and the X nodes of CC1 and CC2. The `swing` row asks each mode at its rated level, at
 the lowpass f0 of the corner (the notch at 2 f0), for THD of at most -46 dBc at every corner. The
 sign-off run of 2026-12-25 meets it at tt (-47.9 dBc) and misses it at slow (-44.3 dBc, the highpass)
-and at fast (-39.0 dBc, the notch; the allpass -39.5 and the highpass -42.2), so as the runs stand
+and at fast (-39.1 dBc, the notch; the allpass -39.5 and the highpass -42.3), so as the runs stand
 the ratings hold at tt alone; the row is an open item. `make
 swing-range` drives each mode at the slow corner with rising levels, and the bandpass at Q 5 at its own
 centre frequency, and records THD at vout against the level at the source. The range of a mode ends
@@ -130,11 +130,11 @@ below the first level that misses -46 dBc.
 | Mode | Frequency | Largest input for -46 dBc | THD at that level | THD at 0.3 Vpp |
 |---|---|---|---|---|
 | Lowpass | 0.764 MHz | 500 mVpp | -49.6 dBc | -57.7 dBc |
-| Bandpass | 0.764 MHz | 400 mVpp | -47.7 dBc | -49.6 dBc |
-| Highpass | 0.764 MHz | 250 mVpp | -47.6 dBc | -44.3 dBc |
+| Bandpass | 0.764 MHz | 400 mVpp | -47.8 dBc | -49.7 dBc |
+| Highpass | 0.764 MHz | 250 mVpp | -47.7 dBc | -44.3 dBc |
 | Notch | 1.528 MHz | 300 mVpp | -47.5 dBc | -47.5 dBc |
 | Allpass | 0.764 MHz | 150 mVpp | -48.1 dBc | -32.3 dBc |
-| Bandpass, q5 high | 0.761 MHz | 50 mVpp | -47.4 dBc | beyond the sweep |
+| Bandpass, q5 high | 0.761 MHz | 50 mVpp | -47.5 dBc | beyond the sweep |
 
 From `make swing-range` of 2026-12-25 (`doc/swing_range.txt`), slow corner, every conveyor and the core extracted, q5 low but in the last row, levels at the source.
 <!-- end of input range -->
@@ -166,10 +166,10 @@ corner and 40 seeded mismatch samples at slow.
 | Output offset | tt | slow | fast | Unit |
 |---|---|---|---|---|
 | Nominal devices | 2.08 | -0.492 | 3.68 | mV |
-| Mean of 40 mismatch samples |  | 2.23 |  | mV |
-| Standard deviation of 40 mismatch samples |  | 17.1 |  | mV |
+| Mean of 40 mismatch samples |  | -1.57 |  | mV |
+| Standard deviation of 40 mismatch samples |  | 20.3 |  | mV |
 
-From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics. The mean and standard deviation of the 40 samples at slow place the offset between -48.9 and 53.4 mV at 3 sigma.
+From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics. The mean and standard deviation of the 40 samples at slow place the offset between -62.4 and 59.3 mV at 3 sigma.
 <!-- end of output offset -->
 
 ## Supply current and power-down
@@ -202,17 +202,17 @@ testbench searches, at the conditions of each corner, for the code whose lowpass
 <!-- trim: written by make datasheet -->
 | Code | Lowpass f0 at tt | Against code 16 | Lowpass Q |
 |---|---|---|---|
-| 0 | 1.356 MHz | +44.6% | 0.733 |
-| 16 | 0.9382 MHz | default | 0.726 |
-| 31 | 0.7039 MHz | -25.0% | 0.721 |
+| 0 | 1.355 MHz | +44.5% | 0.734 |
+| 16 | 0.938 MHz | default | 0.726 |
+| 31 | 0.7038 MHz | -25.0% | 0.721 |
 
-From code 0 to code 31, f0 falls at every step, and the largest step between neighbouring codes is 2.61%.
+From code 0 to code 31, f0 falls at every step, and the largest step between neighbouring codes is 2.60%.
 
 | Corner | f0 at code 16 | Code found | Trimmed f0 | Against 1 MHz | Lowpass Q at codes 0 and 31 | Bandpass Q at codes 0, 16 and 31 |
 |---|---|---|---|---|---|---|
-| tt | 0.9382 MHz | 13 | 1.005 MHz | +0.48% | 0.733, 0.721 | 4.85, 4.97, 4.94 |
-| slow | 0.7659 MHz | 5 | 0.9927 MHz | -0.73% | 0.736, 0.721 | 4.99, 5, 4.91 |
-| fast | 1.186 MHz | 25 | 0.9922 MHz | -0.78% | 0.737, 0.725 | 5.17, 5.09, 5.03 |
+| tt | 0.938 MHz | 13 | 1.005 MHz | +0.46% | 0.734, 0.721 | 4.85, 4.97, 4.95 |
+| slow | 0.7659 MHz | 5 | 0.9924 MHz | -0.76% | 0.736, 0.721 | 4.99, 5, 4.91 |
+| fast | 1.186 MHz | 25 | 0.9921 MHz | -0.79% | 0.737, 0.725 | 5.17, 5.09, 5.03 |
 
 From the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics.
 
@@ -225,30 +225,30 @@ out. It also runs the drift testbench, which finds the code at 27 C and holds it
 <!-- trim at the crossings: written by make datasheet -->
 | Crossing | f0 at code 16 | Code found | Trimmed f0 | Against 1 MHz |
 |---|---|---|---|---|
-| ss_hot | 0.7232 MHz | 2 | 0.9995 MHz | -0.05% |
+| ss_hot | 0.723 MHz | 2 | 0.9986 MHz | -0.14% |
 | ff_cold | 1.254 MHz | 28 | 0.9917 MHz | -0.83% |
-| ff_hot_low_supply | 1.179 MHz | 24 | 1.006 MHz | +0.56% |
-| ss_low_rc | 1.278 MHz | 28 | 1.006 MHz | +0.60% |
-| ff_high_rc | 0.7093 MHz | 1 | 0.9988 MHz | -0.12% |
+| ff_hot_low_supply | 1.179 MHz | 24 | 1.006 MHz | +0.55% |
+| ss_low_rc | 1.278 MHz | 28 | 1.006 MHz | +0.61% |
+| ff_high_rc | 0.7091 MHz | 1 | 0.9976 MHz | -0.24% |
 
 | Corner | Code found at 27 C | f0 at 27 C | f0 at -40 C | f0 at 85 C |
 |---|---|---|---|---|
-| ss_hot | 3 | 1.007 MHz | 1.037 MHz (+3.74%) | 0.9765 MHz (-2.35%) |
+| ss_hot | 3 | 1.006 MHz | 1.037 MHz (+3.71%) | 0.9757 MHz (-2.43%) |
 | ff_cold | 26 | 1.003 MHz | 1.028 MHz (+2.79%) | 0.9741 MHz (-2.59%) |
-| ff_hot_low_supply | 26 | 0.9978 MHz | 1.022 MHz (+2.25%) | 0.9693 MHz (-3.07%) |
-| ss_low_rc | 27 | 0.9999 MHz | 1.024 MHz (+2.44%) | 0.9736 MHz (-2.64%) |
-| ff_high_rc | 2 | 1.008 MHz | 1.038 MHz (+3.78%) | 0.9753 MHz (-2.47%) |
-| tt | 13 | 1.005 MHz | 1.033 MHz (+3.26%) | 0.9756 MHz (-2.44%) |
-| slow | 3 | 1.007 MHz | 1.037 MHz (+3.74%) | 0.9765 MHz (-2.35%) |
+| ff_hot_low_supply | 26 | 0.9977 MHz | 1.022 MHz (+2.24%) | 0.9692 MHz (-3.08%) |
+| ss_low_rc | 27 | 0.9999 MHz | 1.024 MHz (+2.45%) | 0.9736 MHz (-2.64%) |
+| ff_high_rc | 2 | 1.007 MHz | 1.037 MHz (+3.70%) | 0.9742 MHz (-2.58%) |
+| tt | 13 | 1.005 MHz | 1.032 MHz (+3.25%) | 0.9753 MHz (-2.47%) |
+| slow | 3 | 1.006 MHz | 1.037 MHz (+3.71%) | 0.9757 MHz (-2.43%) |
 | fast | 26 | 1.003 MHz | 1.028 MHz (+2.79%) | 0.9741 MHz (-2.59%) |
 
 From `make crossings` (`doc/crossings.txt`), with core and ddcc from their extracted layout and bias, buffer and passives on their schematics, no mismatch samples.
 <!-- end of trim at the crossings -->
 
 The trim is stated at the temperature at which it is made. A code found at 27 C and held over -40 to
-85 C moves f0 from its trimmed value by +2.4 to +3.0% at -40 C and by -2.6 to -3.3% at 85 C in the
+85 C moves f0 from its trimmed value by +2.5 to +3.1% at -40 C and by -2.6 to -3.3% at 85 C in the
 runs of the table above, most of it the temperature coefficient of res_high_po (design review P3), so
-a trim at 27 C holds f0 within +3.8% and -3.1% of 1 MHz over the temperature range, as the table's
+a trim at 27 C holds f0 within +3.7% and -3.1% of 1 MHz over the temperature range, as the table's
 percentages give. A calibration that runs while the filter runs is the
 remedy, and is later work.
 
@@ -263,9 +263,9 @@ trim_flow_hold_slack and trim_flow_drc in the key parameters). The kit has no sk
 1.95 V, so hold is signed off at 1.95 V while the supply reaches 1.98 V.
 
 `make cosim` runs the lowpass at tt with trim_ctrl in an ngspice d_cosim instance and records it with
-its date in `doc/cosim.txt`. On 2026-12-25, with every cell on its schematic, code 4 gave 1.2245 MHz
-through the decoder against 1.2230 MHz with the testbenches' stand-in decoder (+0.12%), and code 16
-gave 0.9343 against 0.9338 MHz (+0.05%); the mixed-signal figures are fitted to 21 tones of a
+its date in `doc/cosim.txt`. On 2026-12-25, with every cell on its schematic, code 4 gave 1.2235 MHz
+through the decoder against 1.2222 MHz with the testbenches' stand-in decoder (+0.11%), and code 16
+gave 0.9341 against 0.9336 MHz (+0.05%); the mixed-signal figures are fitted to 21 tones of a
 transient and the stand-in's to an ac analysis.
 
 ## Conveyor model
@@ -286,11 +286,11 @@ schematic.
 <!-- conveyor model: written by make datasheet -->
 | Corner | Filter, core and ddcc extracted | Filter, schematics | Model's filter | Model against core and ddcc extracted | Model against schematics | Model bandpass Q |
 |---|---|---|---|---|---|---|
-| tt | 0.93819 MHz | 0.9338 MHz | 0.95717 MHz | +2.02% | +2.50% | 4.99 |
-| slow | 0.76594 MHz | 0.76672 MHz | 0.77913 MHz | +1.72% | +1.62% | 5.04 |
-| fast | 1.186 MHz | 1.1701 MHz | 1.2132 MHz | +2.30% | +3.69% | 5.11 |
+| tt | 0.93804 MHz | 0.93362 MHz | 0.9571 MHz | +2.03% | +2.51% | 4.98 |
+| slow | 0.76592 MHz | 0.76669 MHz | 0.77906 MHz | +1.72% | +1.61% | 5.04 |
+| fast | 1.1857 MHz | 1.1698 MHz | 1.2131 MHz | +2.31% | +3.70% | 5.11 |
 
-The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-25 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by -0.10 to +1.36% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.62 to +3.69% from the schematic filter, against +1.72 to +2.30% from the filter that the model_f0 row compares it with.
+The extracted and model columns are the lp_f0 row and the `model` bench of the sign-off run of 2026-12-25 (`signoff run signoff/biquad.toml`, SIGNOFF OPEN). The schematic column is `make lp-schematic` of 2026-12-25 (`doc/lp_schematic.txt`), the lowpass with every cell on its schematic. The extraction of core and ddcc moves f0 by -0.10 to +1.36% against the schematic filter. The model's filter carries the core's schematic, and it lies +1.61 to +3.70% from the schematic filter, against +1.72 to +2.31% from the filter that the model_f0 row compares it with.
 <!-- end of conveyor model -->
 
 ## Yield
@@ -298,10 +298,10 @@ The extracted and model columns are the lp_f0 row and the `model` bench of the s
 `make yield` draws the model's parameters and the passives from spreads measured in 200 seeded
 mismatch runs at the slow corner and solves 10,000 samples of the lowpass and of the Q 5 bandpass
 (`doc/yield.md`, seed 7, run on 2026-12-25, the conveyors and the core extracted and the bias, the
-buffers and the passives on their schematics). 9,999 samples hold the lp_mismatch criteria and every
-one holds the bp_q criterion. The nearest limit lies 3.7 sigma from the mean lowpass gain and 5.7
-sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 1.00 times that of the 40
-transistor samples of the lp_mismatch row, and its sigma of the lowpass Q is 0.84 times theirs, 1.4
+buffers and the passives on their schematics). 9,994 samples hold the lp_mismatch criteria and every
+one holds the bp_q criterion. The nearest limit lies 3.4 sigma from the mean lowpass gain and 5.7
+sigma from the mean bandpass Q. The model's sigma of the lowpass gain is 1.10 times that of the 40
+transistor samples of the lp_mismatch row, and its sigma of the lowpass Q is 0.81 times theirs, 1.6
 standard errors of a 40-sample sigma apart, so the model tends to understate the spread of Q. In the
 run of the yield-draws note the closed form on the 200 measured parameter sets gave the same Q spread
 as the draws, so the gap lies in what the model leaves out, such as the bias and buffers' mismatch

@@ -12,32 +12,32 @@ change. The lowpass is held when its gain at 1 kHz is within 0 +-0.5 dB and its 
 
 | Figure | Samples held | Yield |
 |---|---|---|
-| Lowpass gain and Q (model) | 9999 of 10000 | 99.99% |
+| Lowpass gain and Q (model) | 9994 of 10000 | 99.94% |
 | Bandpass Q at q5 high (model) | 10000 of 10000 | 100.00% |
 | Lowpass gain and Q (transistors, lp bench, core and ddcc from their extracted layout and bias, buffer and passives on their schematics) | 40 of 40 | 100.0% |
 
 | Spread | Mean | Sigma | Least | Most |
 |---|---|---|---|---|
-| Lowpass gain, dB, model, 10000 samples | -0.1153 | 0.103 | -0.5239 | 0.2725 |
-| Lowpass gain, dB, transistors, 40 samples | -0.1095 | 0.103 | -0.3336 | 0.1036 |
-| Lowpass Q, model, 10000 samples | 0.7164 | 0.0102 | 0.678 | 0.7575 |
-| Lowpass Q, transistors, 40 samples | 0.7257 | 0.0121 | 0.7062 | 0.7545 |
-| Bandpass Q, model, 10000 samples | 5.045 | 0.0972 | 4.671 | 5.428 |
+| Lowpass gain, dB, model, 10000 samples | -0.1155 | 0.115 | -0.5403 | 0.2961 |
+| Lowpass gain, dB, transistors, 40 samples | -0.1452 | 0.104 | -0.3245 | 0.07763 |
+| Lowpass Q, model, 10000 samples | 0.7165 | 0.0111 | 0.6676 | 0.7627 |
+| Lowpass Q, transistors, 40 samples | 0.7301 | 0.0137 | 0.7079 | 0.7517 |
+| Bandpass Q, model, 10000 samples | 5.042 | 0.0971 | 4.714 | 5.414 |
 
 ## Against the transistor samples
 
 The 40 transistor samples are those of the lp_mismatch row, with the same seeds. The model's sigma is
-1.00 times the transistors' for the lowpass gain and
-0.84 times for its Q.
-The standard error of a sigma taken from 40 samples is about 11%, and the model's sigmas lie 0.0 and 1.4 standard errors from the transistors', so the spreads agree within two standard errors.
+1.10 times the transistors' for the lowpass gain and
+0.81 times for its Q.
+The standard error of a sigma taken from 40 samples is about 11%, and the model's sigmas lie 0.9 and 1.6 standard errors from the transistors', so the spreads agree within two standard errors.
 The means differ by
--0.006 dB in gain and by
--1.27% in Q. The nominal filters of the `model` bench differ by
--1.36% in Q. The model's filter carries the core's schematic, the
++0.030 dB in gain and by
+-1.87% in Q. The nominal filters of the `model` bench differ by
+-1.40% in Q. The model's filter carries the core's schematic, the
 transistor filter the extracted layout of each drawn cell.
 All 40 transistor samples held, which shows a yield above 93% at 95% confidence and no more. The model places the nearest limit
-3.7 sigma from the mean lowpass gain,
-9.4 sigma from its Q and
+3.4 sigma from the mean lowpass gain,
+8.7 sigma from its Q and
 5.7 sigma from the bandpass Q. The estimate draws the parameters
 from normal distributions, so it says nothing of tails beyond them. It leaves out the mismatch of
 the bias block and of both buffers, which the transistor samples carry, and it draws CC3 with q5
@@ -46,7 +46,7 @@ low and with q5 high as two separate instances.
 ## Model and closed form
 
 Nominal model filter at slow: lowpass gain -0.1146 dB, Q 0.7163, bandpass Q
-5.045. The closed form at the mean parameters gives lowpass gain
--0.1407 dB, Q 0.7201 and bandpass Q 5.169. It carries
+5.041. The closed form at the mean parameters gives lowpass gain
+-0.1281 dB, Q 0.7196 and bandpass Q 5.183. It carries
 the leads on C2 and across R3a and C4, but leaves out the q5 switches, the reference buffer and
 the 1 kOhm sources, which only the ngspice filter has.
