@@ -149,17 +149,21 @@ def known_netlist():
     return "\n".join(lines) + "\n"
 
 
-def known_return_ratio(frequency, gm, r1, c1, r2, c2, ro, co, ri, ci):
+def known_parts(frequency, gm, r1, c1, r2, c2, ro, co, ri, ci):
+    """The amplifier's gain, and the admittances of the driving and sensing sides."""
     s = 2j * np.pi * frequency
-    gain = gm * r1 / ((1 + s * r1 * c1) * (1 + s * r2 * c2))
-    return gain / ro / (1 / ro + s * co + 1 / ri + s * ci)
+    return gm * r1 / ((1 + s * r1 * c1) * (1 + s * r2 * c2)), 1 / ro + s * co, 1 / ri + s * ci
 
 
-def known_voltage_ratio(frequency, gm, r1, c1, r2, c2, ro, co, ri, ci):
+def known_return_ratio(frequency, **elements):
+    gain, driving, sensing = known_parts(frequency, **elements)
+    return gain / elements["ro"] / (driving + sensing)
+
+
+def known_voltage_ratio(frequency, **elements):
     # what the series source alone reads: the gate's current comes through ro
-    s = 2j * np.pi * frequency
-    gain = gm * r1 / ((1 + s * r1 * c1) * (1 + s * r2 * c2))
-    return (gain / ro + 1 / ri + s * ci) / (1 / ro + s * co)
+    gain, driving, sensing = known_parts(frequency, **elements)
+    return (gain / elements["ro"] + sensing) / driving
 
 
 def test_known_loops_through_the_bench(tmp_path):
