@@ -113,5 +113,7 @@ Runs
 Figures of the fault are from ``signoff sim signoff/biquad.toml notch`` and ``signoff sim
 bench/crossings.toml notch`` on 2026-12-25 with the circuit before the fix, every conveyor and the core
 extracted from their drawings and the other cells on their schematics. Figures of the fix are from the
-sign-off run and ``make crossings`` of the same day (``doc/crossings.txt``), and the w0 loop at the
-crossings of supply and temperature from ``signoff sim bench/crossings.toml w0loop`` at each of them.
+sign-off run and ``make crossings`` of the same day, and the w0 loop at the crossings of supply and
+temperature from ``signoff sim bench/crossings.toml w0loop`` at each of them. They belong to the
+circuit with the 5 kOhm Miller resistor; ``doc/crossings.txt`` now holds the runs with 7 kOhm
+(``doc/notes/stability-double-injection.rst``), where the depths with q5 high move by under 0.15 dB.
