@@ -67,8 +67,9 @@ slow    16.4 mV         0.039 us        9.7 mV          0.013 us
 fast    12.3 mV         0.039 us        10.7 mV         0.29 us
 ======  ==============  ==============  ==============  ==============
 
-At the crossings (``make crossings``, ``doc/crossings.txt``) the largest glitch is 19.0 mV, at ff and
--40 C, under the 20 mV of the q5_glitch row.
+At the crossings (``make crossings`` of the same day) the largest glitch was 19.0 mV, at ff and -40 C,
+under the 20 mV of the q5_glitch row. ``doc/crossings.txt`` now holds the crossings of the present
+circuit, whose largest glitch is 17.8 mV (ff, high RC, 85 C).
 
 The switch does not move the filter. With every block on its schematic, the lowpass f0 at tt is
 0.94671 MHz without ``xc4park`` and 0.94673 MHz with it. Two extracted cores drawn from the same
