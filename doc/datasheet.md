@@ -248,9 +248,9 @@ From `make crossings` (`doc/crossings.txt`), with core and ddcc from their extra
 The trim is stated at the temperature at which it is made. A code found at 27 C and held over -40 to
 85 C moves f0 from its trimmed value by +2.5 to +3.1% at -40 C and by -2.6 to -3.3% at 85 C in the
 runs of the table above, most of it the temperature coefficient of res_high_po (design review P3), so
-a trim at 27 C holds f0 within +3.7% and -3.1% of 1 MHz over the temperature range, as the table's
-percentages give. A calibration that runs while the filter runs is the
-remedy, and is later work.
+a trim at 27 C holds f0 within +3.7% and -3.1% of 1 MHz over the temperature range with the supply
+held at that of the trim, as the table's percentages give. A calibration that runs while the filter
+runs is the remedy, and is later work.
 
 ### Trim decoder
 
